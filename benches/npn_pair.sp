@@ -1,22 +1,22 @@
-Mambra npn13G2 pair, VBE and dVBE against temperature at the PTAT bias
+Mambra npn13G2 pair, VBE and dVBE against temperature at the core bias
 *-------------------------------------------------------------------------------
-* npn_pair.sp  VBE(T) and dVBE(T) of the 1:8 pair at 2 uA
+* npn_pair.sp  VBE(T) and dVBE(T) of the 1:8 pair, 16 uA and 2 uA
 *-------------------------------------------------------------------------------
 
-* Q1, one device at 2 uA
-ibias1 0 na 2u
-xq1    na na 0 0 npn13G2 Nx=1
+* Q1, one device at eight times the PTAT current
+ibias1 0 na 16u
+xq1    na na 0 0 npn13G2 Nx=1 selft=0
 
 * Q2, eight devices sharing 2 uA
 ibias2 0 nb 2u
-xq21   nb nb 0 0 npn13G2 Nx=1
-xq22   nb nb 0 0 npn13G2 Nx=1
-xq23   nb nb 0 0 npn13G2 Nx=1
-xq24   nb nb 0 0 npn13G2 Nx=1
-xq25   nb nb 0 0 npn13G2 Nx=1
-xq26   nb nb 0 0 npn13G2 Nx=1
-xq27   nb nb 0 0 npn13G2 Nx=1
-xq28   nb nb 0 0 npn13G2 Nx=1
+xq21   nb nb 0 0 npn13G2 Nx=1 selft=0
+xq22   nb nb 0 0 npn13G2 Nx=1 selft=0
+xq23   nb nb 0 0 npn13G2 Nx=1 selft=0
+xq24   nb nb 0 0 npn13G2 Nx=1 selft=0
+xq25   nb nb 0 0 npn13G2 Nx=1 selft=0
+xq26   nb nb 0 0 npn13G2 Nx=1 selft=0
+xq27   nb nb 0 0 npn13G2 Nx=1 selft=0
+xq28   nb nb 0 0 npn13G2 Nx=1 selft=0
 
 .control
 dc temp -40 125 5

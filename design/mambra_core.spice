@@ -9,8 +9,8 @@
 *-------------------------------------------------------------------------------
 
 * iota diode, two tail units
-XMiota1  iota   iota   vss    vss   sg13_lv_nmos w=1u      l=8u     ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMiota2  iota   iota   vss    vss   sg13_lv_nmos w=1u      l=8u     ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMiota1  iota   iota   vss    vss   sg13_lv_nmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ wide, keeps the tails 150 mV from triode at 125 C
+XMiota2  iota   iota   vss    vss   sg13_lv_nmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * A1 forces na = nb, A2 forces nc = nb
 xa1 vreg vss nb na a1out iota mambra_ota
@@ -20,10 +20,12 @@ xa2 vreg vss nc nb a2out iota mambra_ota
 * PTAT and CTAT generators
 *-------------------------------------------------------------------------------
 
-* npn pair, 1:8
-* Self-heating is off: at 2 uA it is below 0.02 K, and its thermal node stalls
-* the operating point at 125 C.
-XQ1      na     na     vss    vss   npn13G2 Nx=1 selft=0  $ 0.016 K at 1.4 uW, 11 kK/W
+* npn pair, 1:8 in area and 8:1 in current
+* Q1 runs at eight times the current of the Q2 group, so dVBE = VT ln 64 (111 mV).
+* That halves the share of the npn area spread in VREF against a 1:1 bias.
+* Self-heating is off: Q1 dissipates 12 uW, about 0.13 K, and the thermal node
+* stalls the operating point at 125 C.
+XQ1      na     na     vss    vss   npn13G2 Nx=1 selft=0
 XQ2a     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
 XQ2b     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
 XQ2c     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
@@ -32,54 +34,62 @@ XQ2e     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
 XQ2f     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
 XQ2g     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
 XQ2h     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
-XR1_1    nb     nr1_1  vss   rppd         w=0.5u    l=13.2u    b=0  $ R1 = 4 units, IP = dVBE/R1
-XR1_2    nr1_1  nr1_2  vss   rppd         w=0.5u    l=13.2u    b=0
-XR1_3    nr1_2  nr1_3  vss   rppd         w=0.5u    l=13.2u    b=0
-XR1_4    nr1_3  nq2    vss   rppd         w=0.5u    l=13.2u    b=0
+XR1_1    nb     nr1_1  vss   rppd         w=1u     l=21u     b=0  $ R1 = 10 units of 5.50 kOhm, IP = dVBE / R1
+XR1_2    nr1_1  nr1_2  vss   rppd         w=1u     l=21u     b=0
+XR1_3    nr1_2  nr1_3  vss   rppd         w=1u     l=21u     b=0
+XR1_4    nr1_3  nr1_4  vss   rppd         w=1u     l=21u     b=0
+XR1_5    nr1_4  nr1_5  vss   rppd         w=1u     l=21u     b=0
+XR1_6    nr1_5  nr1_6  vss   rppd         w=1u     l=21u     b=0
+XR1_7    nr1_6  nr1_7  vss   rppd         w=1u     l=21u     b=0
+XR1_8    nr1_7  nr1_8  vss   rppd         w=1u     l=21u     b=0
+XR1_9    nr1_8  nr1_9  vss   rppd         w=1u     l=21u     b=0
+XR1_10   nr1_9  nq2    vss   rppd         w=1u     l=21u     b=0
 
 * PTAT mirror
 * Wide devices are split into fingers of 10 um or less, because the lv models lose
 * their width scaling on wider single fingers.
-XM1      na     a1out  vreg   vreg  sg13_lv_pmos w=46u     l=6u     ng=92  as=15.64p ad=15.64p ps=92.68u pd=92.68u  $ 92 fingers of 0.5 um, one trim unit each
-XM2      nb     a1out  vreg   vreg  sg13_lv_pmos w=46u     l=6u     ng=92  as=15.64p ad=15.64p ps=92.68u pd=92.68u
+XM1      na     a1out  vreg   vreg  sg13_lv_pmos w=312u    l=6u     ng=78  as=106.08p ad=106.08p ps=624.68u pd=624.68u  $ 78 fingers of 4 um, 8 x IP into Q1
+XM2      nb     a1out  vreg   vreg  sg13_lv_pmos w=39u     l=6u     ng=78  as=13.26p ad=13.26p ps=78.68u pd=78.68u  $ 78 fingers of 0.5 um, one trim unit each
 
 * CTAT current
-XM3      nc     a2out  vreg   vreg  sg13_lv_pmos w=40u     l=6u     ng=20  as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XR2_1    nc     nr2_1  vss   rppd         w=0.5u    l=12.9u    b=0  $ R2 = 27 units, IC = VBE1/R2
-XR2_2    nr2_1  nr2_2  vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_3    nr2_2  nr2_3  vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_4    nr2_3  nr2_4  vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_5    nr2_4  nr2_5  vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_6    nr2_5  nr2_6  vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_7    nr2_6  nr2_7  vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_8    nr2_7  nr2_8  vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_9    nr2_8  nr2_9  vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_10   nr2_9  nr2_10 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_11   nr2_10 nr2_11 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_12   nr2_11 nr2_12 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_13   nr2_12 nr2_13 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_14   nr2_13 nr2_14 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_15   nr2_14 nr2_15 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_16   nr2_15 nr2_16 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_17   nr2_16 nr2_17 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_18   nr2_17 nr2_18 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_19   nr2_18 nr2_19 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_20   nr2_19 nr2_20 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_21   nr2_20 nr2_21 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_22   nr2_21 nr2_22 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_23   nr2_22 nr2_23 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_24   nr2_23 nr2_24 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_25   nr2_24 nr2_25 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_26   nr2_25 nr2_26 vss   rppd         w=0.5u    l=12.9u    b=0
-XR2_27   nr2_26 vss    vss   rppd         w=0.5u    l=12.9u    b=0
+XM3      nc     a2out  vreg   vreg  sg13_lv_pmos w=80u     l=12u    ng=40  as=27.2p ad=27.2p ps=160.68u pd=160.68u  $ 960 um2, copies matched to 0.1%
+XR2_1    nc     nr2_1  vss   rppd         w=1u     l=21u     b=0  $ R2 = 29 units, IC = VBE1 / R2
+XR2_2    nr2_1  nr2_2  vss   rppd         w=1u     l=21u     b=0
+XR2_3    nr2_2  nr2_3  vss   rppd         w=1u     l=21u     b=0
+XR2_4    nr2_3  nr2_4  vss   rppd         w=1u     l=21u     b=0
+XR2_5    nr2_4  nr2_5  vss   rppd         w=1u     l=21u     b=0
+XR2_6    nr2_5  nr2_6  vss   rppd         w=1u     l=21u     b=0
+XR2_7    nr2_6  nr2_7  vss   rppd         w=1u     l=21u     b=0
+XR2_8    nr2_7  nr2_8  vss   rppd         w=1u     l=21u     b=0
+XR2_9    nr2_8  nr2_9  vss   rppd         w=1u     l=21u     b=0
+XR2_10   nr2_9  nr2_10 vss   rppd         w=1u     l=21u     b=0
+XR2_11   nr2_10 nr2_11 vss   rppd         w=1u     l=21u     b=0
+XR2_12   nr2_11 nr2_12 vss   rppd         w=1u     l=21u     b=0
+XR2_13   nr2_12 nr2_13 vss   rppd         w=1u     l=21u     b=0
+XR2_14   nr2_13 nr2_14 vss   rppd         w=1u     l=21u     b=0
+XR2_15   nr2_14 nr2_15 vss   rppd         w=1u     l=21u     b=0
+XR2_16   nr2_15 nr2_16 vss   rppd         w=1u     l=21u     b=0
+XR2_17   nr2_16 nr2_17 vss   rppd         w=1u     l=21u     b=0
+XR2_18   nr2_17 nr2_18 vss   rppd         w=1u     l=21u     b=0
+XR2_19   nr2_18 nr2_19 vss   rppd         w=1u     l=21u     b=0
+XR2_20   nr2_19 nr2_20 vss   rppd         w=1u     l=21u     b=0
+XR2_21   nr2_20 nr2_21 vss   rppd         w=1u     l=21u     b=0
+XR2_22   nr2_21 nr2_22 vss   rppd         w=1u     l=21u     b=0
+XR2_23   nr2_22 nr2_23 vss   rppd         w=1u     l=21u     b=0
+XR2_24   nr2_23 nr2_24 vss   rppd         w=1u     l=21u     b=0
+XR2_25   nr2_24 nr2_25 vss   rppd         w=1u     l=21u     b=0
+XR2_26   nr2_25 nr2_26 vss   rppd         w=1u     l=21u     b=0
+XR2_27   nr2_26 nr2_27 vss   rppd         w=1u     l=21u     b=0
+XR2_28   nr2_27 nr2_28 vss   rppd         w=1u     l=21u     b=0
+XR2_29   nr2_28 vss    vss   rppd         w=1u     l=21u     b=0
 
 *-------------------------------------------------------------------------------
 * Output and trim DAC
 *-------------------------------------------------------------------------------
 
 * fixed output copies
-XM4      nout   a1out  vreg   vreg  sg13_lv_pmos w=38u     l=6u     ng=76  as=12.92p ad=12.92p ps=76.68u pd=76.68u  $ 76 units, (N - 16)/N of IP
-XM5      nout   a2out  vreg   vreg  sg13_lv_pmos w=40u     l=6u     ng=20  as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XM4      nout   a1out  vreg   vreg  sg13_lv_pmos w=31u     l=6u     ng=62  as=10.54p ad=10.54p ps=62.68u pd=62.68u  $ 62 units, (N - 16)/N of IP with N = 78
+XM5      nout   a2out  vreg   vreg  sg13_lv_pmos w=80u     l=12u    ng=40  as=27.2p ad=27.2p ps=160.68u pd=160.68u
 
 * switched PTAT units
 XMdac0   ndac0  a1out  vreg   vreg  sg13_lv_pmos w=0.5u    l=6u     ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -123,28 +133,51 @@ XMbn4    bitn4  trim4  vss    vss   sg13_lv_nmos w=0.5u    l=0.5u   ng=1   as=0.
 XMcp4    bit4   bitn4  vreg   vreg  sg13_lv_pmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcn4    bit4   bitn4  vss    vss   sg13_lv_nmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* open-pin pulls to code 16
+* Weak enough that a driven pin through 1 kOhm moves by well under a millivolt.
+XMpd0    trim0  vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd1    trim1  vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd2    trim2  vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd3    trim3  vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpu4    trim4  vss    vreg   vreg  sg13_lv_pmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * output divider
-XR3_1    nout   nr3_1  vss   rppd         w=0.5u    l=23.33u   b=0  $ R3 = 10 units
-XR3_2    nr3_1  nr3_2  vss   rppd         w=0.5u    l=23.33u   b=0
-XR3_3    nr3_2  nr3_3  vss   rppd         w=0.5u    l=23.33u   b=0
-XR3_4    nr3_3  nr3_4  vss   rppd         w=0.5u    l=23.33u   b=0
-XR3_5    nr3_4  nr3_5  vss   rppd         w=0.5u    l=23.33u   b=0
-XR3_6    nr3_5  nr3_6  vss   rppd         w=0.5u    l=23.33u   b=0
-XR3_7    nr3_6  nr3_7  vss   rppd         w=0.5u    l=23.33u   b=0
-XR3_8    nr3_7  nr3_8  vss   rppd         w=0.5u    l=23.33u   b=0
-XR3_9    nr3_8  nr3_9  vss   rppd         w=0.5u    l=23.33u   b=0
-XR3_10   nr3_9  ntap   vss   rppd         w=0.5u    l=23.33u   b=0
-XR4      ntap   vss    vss   rppd         w=0.5u    l=1.4u     b=0  $ PWL current enters here
+XR3_1    nout   nr3_1  vss   rppd         w=1u     l=21u     b=0  $ R3 = 19 units
+XR3_2    nr3_1  nr3_2  vss   rppd         w=1u     l=21u     b=0
+XR3_3    nr3_2  nr3_3  vss   rppd         w=1u     l=21u     b=0
+XR3_4    nr3_3  nr3_4  vss   rppd         w=1u     l=21u     b=0
+XR3_5    nr3_4  nr3_5  vss   rppd         w=1u     l=21u     b=0
+XR3_6    nr3_5  nr3_6  vss   rppd         w=1u     l=21u     b=0
+XR3_7    nr3_6  nr3_7  vss   rppd         w=1u     l=21u     b=0
+XR3_8    nr3_7  nr3_8  vss   rppd         w=1u     l=21u     b=0
+XR3_9    nr3_8  nr3_9  vss   rppd         w=1u     l=21u     b=0
+XR3_10   nr3_9  nr3_10 vss   rppd         w=1u     l=21u     b=0
+XR3_11   nr3_10 nr3_11 vss   rppd         w=1u     l=21u     b=0
+XR3_12   nr3_11 nr3_12 vss   rppd         w=1u     l=21u     b=0
+XR3_13   nr3_12 nr3_13 vss   rppd         w=1u     l=21u     b=0
+XR3_14   nr3_13 nr3_14 vss   rppd         w=1u     l=21u     b=0
+XR3_15   nr3_14 nr3_15 vss   rppd         w=1u     l=21u     b=0
+XR3_16   nr3_15 nr3_16 vss   rppd         w=1u     l=21u     b=0
+XR3_17   nr3_16 nr3_17 vss   rppd         w=1u     l=21u     b=0
+XR3_18   nr3_17 nr3_18 vss   rppd         w=1u     l=21u     b=0
+XR3_19   nr3_18 ntap   vss   rppd         w=1u     l=21u     b=0
+XR4_1    ntap   vss    vss   rppd         w=1u     l=21u     b=0  $ R4 = 5 R3 units in parallel, 1.10 kOhm; PWL current enters here
+XR4_2    ntap   vss    vss   rppd         w=1u     l=21u     b=0
+XR4_3    ntap   vss    vss   rppd         w=1u     l=21u     b=0
+XR4_4    ntap   vss    vss   rppd         w=1u     l=21u     b=0
+XR4_5    ntap   vss    vss   rppd         w=1u     l=21u     b=0
 
 *-------------------------------------------------------------------------------
 * PWL branch
 *-------------------------------------------------------------------------------
 
-XM6      n7     a1out  vreg   vreg  sg13_lv_pmos w=23u     l=6u     ng=46  as=7.82p ad=7.82p ps=46.68u pd=46.68u  $ IP/2
+* M7c sits on the M7 diode and biases M8c, so M8's drain follows M7's drain at every corner.
+XM6      n7c    a1out  vreg   vreg  sg13_lv_pmos w=19.5u   l=6u     ng=39  as=6.63p ad=6.63p ps=39.68u pd=39.68u  $ IP/2
+XM7c     n7c    n7c    n7     vss   sg13_lv_nmos w=2u      l=2u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM7      n7     n7     vss    vss   sg13_lv_nmos w=23u     l=8u     ng=23  as=7.82p ad=7.82p ps=46.68u pd=46.68u
-XM8c     npwl   iota   n8     vss   sg13_lv_nmos w=4u      l=2u     ng=1   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ holds M8 drain near M7 drain
-XM8      n8     n7     vss    vss   sg13_lv_nmos w=43u     l=8u     ng=43  as=14.62p ad=14.62p ps=86.68u pd=86.68u  $ alpha = 43/23: injection from about 39 C at typical
-XM9      npwl   a2out  vreg   vreg  sg13_lv_pmos w=20u     l=6u     ng=10  as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ IC/2
+XM8c     npwl   n7c    n8     vss   sg13_lv_nmos w=4u      l=2u     ng=1   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ same current density as M7c
+XM8      n8     n7     vss    vss   sg13_lv_nmos w=49u     l=8u     ng=49  as=16.66p ad=16.66p ps=98.68u pd=98.68u  $ alpha = 49/23, alpha IP = IC near 40 C
+XM9      npwl   a2out  vreg   vreg  sg13_lv_pmos w=40u     l=12u    ng=20  as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ IC/2
 XM10     npwl   npwl   vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM11     ntap   npwl   vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -154,7 +187,7 @@ XM11     ntap   npwl   vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.
 
 * Ms3 is a PMOS so that, once nsense is up, its gate sits above its source and it
 * leaks nothing into a1out.
-XMs1     nsense a1out  vreg   vreg  sg13_lv_pmos w=11.5u   l=6u     ng=23  as=3.91p ad=3.91p ps=23.68u pd=23.68u  $ IP/4, three times the sink at -40 C
+XMs1     nsense a1out  vreg   vreg  sg13_lv_pmos w=10u     l=6u     ng=20  as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ IP/4, three times the sink at -40 C
 XMs2     nsense iota   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs3     vss    nsense a1out  a1out sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pulls a1out down while the core is off
 
@@ -162,13 +195,31 @@ XMs3     vss    nsense a1out  a1out sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.
 * Post-filter and compensation
 *-------------------------------------------------------------------------------
 
-XR5      nout   vref   vss   rppd         w=0.5u    l=481u     b=0  $ 500 kOhm
-XC5      vref   vss    cap_cmim     w=81.65u l=81.65u  $ 10 pF
+XR5_1    nout   nr5_1  vss   rppd         w=0.5u   l=60.5u   b=0  $ 16 x 31.2 kOhm = 500 kOhm
+XR5_2    nr5_1  nr5_2  vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_3    nr5_2  nr5_3  vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_4    nr5_3  nr5_4  vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_5    nr5_4  nr5_5  vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_6    nr5_5  nr5_6  vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_7    nr5_6  nr5_7  vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_8    nr5_7  nr5_8  vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_9    nr5_8  nr5_9  vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_10   nr5_9  nr5_10 vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_11   nr5_10 nr5_11 vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_12   nr5_11 nr5_12 vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_13   nr5_12 nr5_13 vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_14   nr5_13 nr5_14 vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_15   nr5_14 nr5_15 vss   rppd         w=0.5u   l=60.5u   b=0
+XR5_16   nr5_15 vref   vss   rppd         w=0.5u   l=60.5u   b=0
+XC5a     vref   vss    cap_cmim     w=57.7u l=57.7u  $ C5 = 2 x 5 pF, each under the 5625 um2 MIM limit
+XC5b     vref   vss    cap_cmim     w=57.7u l=57.7u
 
 * A2 compensation
 * C2 spans M3 from gate to drain. The pole splitting moves the nc pole (R2 against
-* the A2 input) above the loop crossing, which a cap to vreg would need ~60 pF for.
-XC2      a2out  nc     cap_cmim     w=63.2u l=63.2u  $ 6 pF
+* the A2 input) above the loop crossing. It grows with the CTAT copies on a2out.
+XC2a     a2out  nc     cap_cmim     w=63.2u l=63.2u  $ C2 = 3 x 6 pF
+XC2b     a2out  nc     cap_cmim     w=63.2u l=63.2u
+XC2c     a2out  nc     cap_cmim     w=63.2u l=63.2u
 
 * wire loads
 XCwna    na     vss    cparasitic c=10f

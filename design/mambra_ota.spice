@@ -4,7 +4,7 @@
 .subckt mambra_ota vdd vss inp inn out vbn
 
 * input pair
-XM1      d1     inp    tail   vss   sg13_lv_nmos w=16u     l=16u    ng=2   as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 256 um2 each for offset
+XM1      d1     inp    tail   vss   sg13_lv_nmos w=16u     l=16u    ng=2   as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 256 um2 each for offset, no more: node B carries both pairs
 XM2      out    inn    tail   vss   sg13_lv_nmos w=16u     l=16u    ng=2   as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * mirror load
@@ -12,5 +12,5 @@ XM3      d1     d1     vdd    vdd   sg13_lv_pmos w=20u     l=10u    ng=2   as=6.
 XM4      out    d1     vdd    vdd   sg13_lv_pmos w=20u     l=10u    ng=2   as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * tail
-XM5      tail   vbn    vss    vss   sg13_lv_nmos w=1u      l=8u     ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA, half the iota diode
+XM5      tail   vbn    vss    vss   sg13_lv_nmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA, half the iota diode; wide for 150 mV of margin at 125 C
 .ends mambra_ota

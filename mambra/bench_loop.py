@@ -4,10 +4,9 @@
 import argparse
 
 from . import bench, loopgain, netlist, spice, trim
-from .fixture import dut, seed_lines
+from .fixture import dut, power_up_state, seed_lines
 
 SWEEP = "ac dec 20 1 1g"
-POWER_UP = "tran 60u 120u 0 20n"
 
 # name: (cell, instance path, cut, drive net, load net)
 LOOPS = {
@@ -22,19 +21,6 @@ def cut_cells(cells, loop):
     if cut[0] == "gate":
         return netlist.cut_gate(cells, cell, cut[1])
     return netlist.cut_terminal(cells, cell, cut[1], cut[2])
-
-
-def power_up_state(setup, code):
-    """Every node voltage at the end of a 10 us supply ramp, to seed the loop runs."""
-    raw = f"power_up_code{code}.raw"
-    lines = [".option interp", ".control", POWER_UP, "let started = v(vref)[length(time) - 1]",
-             'echo "RESULT started $&started"', "set filetype=ascii", f"write {raw}", ".endc"]
-    body = dut(setup["vdd"], code, setup["vdig"], guess=False, ramp_us=10) + "\n".join(lines)
-    text = bench.deck(f"Mambra power-up state at code {code}", setup["header"], setup["cells"], body)
-    results = spice.run(text, setup["folder"], f"power_up_code{code}")
-    if results["started"] < 0.5:
-        raise bench.BenchError(f"power-up at code {code}: circuit not started (vref {results['started']:.3f} V)")
-    return spice.last_point((setup["folder"] / raw).read_text(), raw)
 
 
 def injection_run(setup, loop, code, voltage, state):
@@ -78,7 +64,7 @@ def injection_run(setup, loop, code, voltage, state):
     # scratch, or with a few nodes set, the operating point at ff_hot fails (design
     # failures, 1.7).
     seeds = seed_lines(state)
-    body = dut(setup["vdd"], code, setup["vdig"], guess=False) + "\n".join(seeds + lines)
+    body = dut(setup["vdd"], code, setup["vdig"]) + "\n".join(seeds + lines)
     cells = cut_cells(setup["cells"], loop)
     kind = "voltage" if voltage else "current"
     text = bench.deck(f"Mambra {loop} loop gain, {kind} injection", setup["header"], cells, body)

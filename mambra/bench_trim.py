@@ -2,7 +2,7 @@
 # bench_trim.py  trim at 27 C and 3.3 V, then sweep temperature
 # ------------------------------------------------------------------------------
 from . import bench, spice, tempco, trim
-from .fixture import dut, set_code_lines
+from .fixture import RUNNING_VREF, dut, power_up_state, seed_lines, seeded_vref
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
@@ -12,22 +12,19 @@ READ_CODES = (8, 24)
 SWEEP_START = 25
 SWEEP_ENDS = (125, -40)
 SWEEP_STEP = 5
-RUNNING_VREF = 0.5
 
 # PWL injection threshold for t_break_c, as a voltage on R4 (10 nA into about 1.1 kOhm).
 BREAK_CURRENT_A = 10e-9
 
+# rppd model terms: drawn width bias, and head resistance times width
+RPPD_WIDTH_BIAS = 0.006e-6
+RPPD_HEAD_OHM_M = 35e-6
+
 
 def read_codes(setup):
-    lines = [".control", "op", "print v(vref)", "let untrimmed = v(vref)", 'echo "RESULT vref_16 $&untrimmed"']
-    for code in READ_CODES:
-        lines += set_code_lines(code, setup["vdig"])
-        lines += ["op", f"let reading = v(vref)", f'echo "RESULT vref_{code} $&reading"']
-    lines += [".endc"]
-    body = dut(TRIM_VDD, trim.CODE_NOMINAL, setup["vdig"]) + "\n".join(lines)
-    text = bench.deck("Mambra trim readings at 27 C and 3.3 V", setup["header"], setup["cells"], body,
-                      temp=TRIM_TEMP, vdd=TRIM_VDD)
-    return spice.run(text, setup["folder"], "trim_read")
+    state = power_up_state(setup, trim.CODE_NOMINAL, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    codes = (trim.CODE_NOMINAL,) + READ_CODES
+    return {f"vref_{code}": seeded_vref(setup, state, code, TRIM_VDD, TRIM_TEMP) for code in codes}
 
 
 def sweep_lines(name, stop):
@@ -53,7 +50,8 @@ def sweep_lines(name, stop):
 
 
 def trimmed_sweep(setup, code):
-    lines = [
+    state = power_up_state(setup, code, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    lines = seed_lines(state) + [
         ".control",
         "op",
         "let trimmed = v(vref)",
@@ -93,10 +91,16 @@ def pwl_excess(nout, ntap):
     return [tap - (out - tap) / ratio for out, tap in zip(nout, ntap)]
 
 
+def rppd_ohms(width, length, sheet):
+    """rppd body plus its two heads, as the kit's model computes them (b = 0)."""
+    return sheet * length / (width + RPPD_WIDTH_BIAS) + 2 * RPPD_HEAD_OHM_M / width
+
+
 def r4_ohms(cells, sheet):
-    """R4 from the first rppd between ntap and vss in mambra_core."""
+    """R4, the rppd units in parallel between ntap and vss in mambra_core."""
     from .netlist import join_continuations
     inside = False
+    conductance = 0.0
     for line in join_continuations(cells):
         words = line.split()
         if not words:
@@ -107,10 +111,10 @@ def r4_ohms(cells, sheet):
         if inside and words[0].lower().startswith("x") and len(words) > 4 and words[4].lower() == "rppd":
             if {words[1], words[2]} == {"ntap", "vss"}:
                 parameters = dict(word.split("=", 1) for word in words[5:] if "=" in word)
-                width = spice_number(parameters["w"])
-                length = spice_number(parameters["l"])
-                return sheet * length / width
-    raise bench.BenchError("R4 (rppd from ntap to vss) not found in mambra_core")
+                conductance += 1 / rppd_ohms(spice_number(parameters["w"]), spice_number(parameters["l"]), sheet)
+    if not conductance:
+        raise bench.BenchError("R4 (rppd from ntap to vss) not found in mambra_core")
+    return 1 / conductance
 
 
 def spice_number(text):

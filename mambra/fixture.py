@@ -1,19 +1,12 @@
 # ------------------------------------------------------------------------------
 # fixture.py  whole-circuit fixture for generated decks
 # ------------------------------------------------------------------------------
+from . import bench, spice
 from .trim import code_bits
 
-# Starting guesses of the running state at 27 C (oppoint bench, tt). The
-# self-biased loops also have a zero-current state, and a mismatch sample can
-# lose its way to the running one in a temperature sweep. The oppoint bench runs
-# without these guesses and checks that the running state is found unaided.
-RUNNING_STATE = [
-    ".nodeset v(xdut.vbp)={vdd-1.03} v(xdut.xbias.vbn)=0.79 v(xdut.xbias.vbpc)={vdd-1.68}",
-    "+ v(xdut.xbias.vbnc)=1.63 v(xdut.vref_ldo)=1.01 v(xdut.bias_ok)={vdd}",
-    "+ v(xdut.vreg)=1.26 v(xdut.xldo.pgate)={vdd-1.53} v(xdut.xldo.o1)={vdd-1.43}",
-    "+ v(xdut.xcore.a1out)=0.88 v(xdut.xcore.a2out)=0.83 v(xdut.xcore.na)=0.684",
-    "+ v(xdut.xcore.nb)=0.684 v(xdut.xcore.nc)=0.684 v(xdut.xcore.nout)=0.70",
-]
+POWER_UP = "tran 60u 120u 0 20n"
+# VREF below this after power-up means the core did not start
+RUNNING_VREF = 0.5
 
 
 def seed_lines(voltages):
@@ -22,7 +15,7 @@ def seed_lines(voltages):
             if name.startswith("v(") and "#" not in name]
 
 
-def dut(vdd, code, vdig, vdd_ac=0, guess=True, ramp_us=None):
+def dut(vdd, code, vdig, vdd_ac=0, ramp_us=None):
     """Mambra with its supply through 0.5 ohm, pins through 1 kohm and 2 pF on vref."""
     ramp = f" pwl(0 0 {ramp_us:g}u {vdd:g})" if ramp_us else ""
     lines = [
@@ -41,11 +34,36 @@ def dut(vdd, code, vdig, vdd_ac=0, guess=True, ramp_us=None):
         "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra",
         "",
     ]
-    if guess:
-        lines += RUNNING_STATE + [""]
     return "\n".join(lines)
 
 
-def set_code_lines(code, vdig):
-    """Control lines that move the trim pins to a code."""
-    return [f"alter vtrim{bit} dc = {level * vdig:g}" for bit, level in enumerate(code_bits(code))]
+def power_up_state(setup, code, vdd=None, temp=None):
+    """Every node voltage at the end of a 10 us supply ramp, to seed the DC and AC runs.
+
+    Each analysis of ngspice starts its operating point afresh, and gmin stepping
+    from a cold start can settle in a zero-current state. Seeding every node from
+    a power-up at the same corner and code keeps it in the running state.
+    """
+    vdd = setup["vdd"] if vdd is None else vdd
+    name = f"power_up_code{code}"
+    raw = f"{name}.raw"
+    lines = [".option interp", ".control", POWER_UP, "let started = v(vref)[length(time) - 1]",
+             'echo "RESULT started $&started"', "set filetype=ascii", f"write {raw}", ".endc"]
+    body = dut(vdd, code, setup["vdig"], ramp_us=10) + "\n".join(lines)
+    text = bench.deck(f"Mambra power-up state at code {code}", setup["header"], setup["cells"], body, temp=temp, vdd=vdd)
+    results = spice.run(text, setup["folder"], name)
+    if results["started"] < RUNNING_VREF:
+        raise bench.BenchError(f"power-up at code {code}: circuit not started (vref {results['started']:.3f} V)")
+    return spice.last_point((setup["folder"] / raw).read_text(), raw)
+
+
+def seeded_vref(setup, state, code, vdd, temp):
+    """VREF at one code from an operating point seeded with a power-up state.
+
+    The seeds serve only the first operating point of a deck, and a second op in
+    the same deck can drop into the zero-current state, so each code gets a deck.
+    """
+    lines = seed_lines(state) + [".control", "op", "let reading = v(vref)", 'echo "RESULT vref $&reading"', ".endc"]
+    body = dut(vdd, code, setup["vdig"]) + "\n".join(lines)
+    text = bench.deck(f"Mambra VREF at code {code}", setup["header"], setup["cells"], body, temp=temp, vdd=vdd)
+    return spice.run(text, setup["folder"], f"vref_code{code}")["vref"]

@@ -7,6 +7,9 @@ import subprocess
 from pathlib import Path
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+# Operating points that gmin stepping misses come from a power-up transient, so a
+# self-biased loop cannot stop in its zero-current state.
+POWER_UP_OP = "optran 1 1 1 20n 200u 10u"
 RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
 FAILURE = re.compile(r"(^|\s)(error|fatal)\b|doAnalyses|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
@@ -17,7 +20,7 @@ class SimulationError(RuntimeError):
 
 def write_spiceinit(folder):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", POWER_UP_OP]
     lines += [f"osdi {kit / name}" for name in OSDI]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
