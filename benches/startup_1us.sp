@@ -24,7 +24,7 @@ rtrim4 pin4 trim4 1k
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra
 
 .option method=gear reltol=1e-4
-.save v(vref) v(xdut.vreg) i(vsupply)
+.save v(vref) v(xdut.vreg) i(vsupply) v(xdut.vref_ldo)
 
 .control
 * A 20 ns step limit: with longer steps the time step collapses where bias_ok
@@ -43,9 +43,15 @@ meas tran vreg_peak_v max v(xdut.vreg)
 meas tran isupply avg i(vsupply) from=280u to=300u
 let idd_ua = -isupply * 1e6
 
+* rail above its command during the soft start (the divider takes 0.8 of vreg)
+let excess = v(xdut.vreg) - v(xdut.vref_ldo) / 0.8
+meas tran vreg_excess max excess
+let vreg_excess_mv = vreg_excess * 1000
+
 echo "vref_v = $&vref_v"
 echo "t_settle_us = $&t_settle_us"
 echo "vreg_peak_v = $&vreg_peak_v"
 echo "idd_ua = $&idd_ua"
+echo "vreg_excess_mv = $&vreg_excess_mv"
 .endc
 .end

@@ -43,6 +43,11 @@ meas tran vreg_peak_v max v(xdut.vreg)
 meas tran isupply avg i(vsupply) from=480u to=500u
 let idd_ua = -isupply * 1e6
 
+* rail above its command during the soft start (the divider takes 0.8 of vreg)
+let excess = v(xdut.vreg) - v(xdut.vref_ldo) / 0.8
+meas tran vreg_excess max excess
+let vreg_excess_mv = vreg_excess * 1000
+
 * release of the hold: supply level, and the vref_ldo filter still discharged
 meas tran t_release when v(xdut.bias_ok)=1.0 rise=1
 meas tran vdd_release_v find v(vdd) at=t_release
@@ -53,6 +58,7 @@ echo "vref_v = $&vref_v"
 echo "t_settle_us = $&t_settle_us"
 echo "vreg_peak_v = $&vreg_peak_v"
 echo "idd_ua = $&idd_ua"
+echo "vreg_excess_mv = $&vreg_excess_mv"
 echo "vdd_release_v = $&vdd_release_v"
 echo "vldo_release_mv = $&vldo_release_mv"
 .endc

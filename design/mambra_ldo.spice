@@ -11,6 +11,15 @@
 XMB1  nbn      vbp      vdd   vdd   sg13_hv_pmos w=2u   l=4u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMB2  nbn      nbn      vss   vss   sg13_hv_nmos w=6u   l=30u  ng=1 as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 
+* sink gate boost during the hold
+* nbn drives about 1800 um2 of long-channel gates from 1 uA and settles microseconds after vbp.
+* A fourfold feed and diode are added while bias_ok is low, so the sinks and the pre-bias below
+* have settled when the hold releases.
+XMB5  nb5      vbp      vdd   vdd   sg13_hv_pmos w=8u   l=4u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ 4 uA
+XMB6  nbn      bias_ok  nb5   vdd   sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMB7  nbn      nbn      nb7   vss   sg13_hv_nmos w=4.8u l=6u   ng=1 as=1.63p  ad=1.63p  ps=10.28u pd=10.28u $ W/L of four XMB2
+XMB8  nb7      hold     vss   vss   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
 * cascode gate
 XMB3  ncn      vbp      vdd   vdd   sg13_hv_pmos w=2u   l=4u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMB4  ncn      ncn      vss   vss   sg13_hv_nmos w=1u   l=24u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ folds near 0.5 V
@@ -44,7 +53,7 @@ XM8   o1       d1       vdd   vdd   sg13_hv_pmos w=2u   l=24u  ng=1 as=0.68p  ad
 * Second stage
 *-------------------------------------------------------------------------------
 
-XM9   pgate    o1       vdd   vdd   sg13_hv_pmos w=2u   l=4u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ small gate keeps the o1 pole high
+XM9   pgate    o1       vdd   vdd   sg13_hv_pmos w=16u  l=4u   ng=1 as=5.44p  ad=5.44p  ps=32.68u pd=32.68u $ wide, CC starts near its hold voltage
 XM10  pgate    nbn      vss   vss   sg13_hv_nmos w=24u  l=30u  ng=1 as=8.16p  ad=8.16p  ps=48.68u pd=48.68u $ 4 uA
 
 * compensation
@@ -72,12 +81,41 @@ XCO3  vreg     vss                  cap_cmim     w=58u  l=58u
 XCO4  vreg     vss                  cap_cmim     w=58u  l=58u
 
 *-------------------------------------------------------------------------------
-* Hold switches
+* Hold and pre-bias
 *-------------------------------------------------------------------------------
 
-* Pull both stage outputs to vdd while bias_ok is low, so the pass device stays off during the ramp.
-XMH1  o1       bias_ok  vdd   vdd   sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMH2  pgate    bias_ok  vdd   vdd   sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* hold, high while bias_ok is low
+XMI1  hold     bias_ok  vdd   vdd   sg13_hv_pmos w=1u   l=1u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMI2  hold     bias_ok  vss   vss   sg13_hv_nmos w=1u   l=1u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* o1 and nz pre-bias: M9 replica at the M10 current density
+XMR9  r9       r9       vdd   vdd   sg13_hv_pmos w=8u   l=4u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ half of M9
+XMK9  r9       nbn      k9    vss   sg13_hv_nmos w=12u  l=30u  ng=1 as=4.08p  ad=4.08p  ps=24.68u pd=24.68u $ half of M10, 2 uA
+XMG9  k9       hold     vss   vss   sg13_hv_nmos w=1u   l=1u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* pgate pre-bias: the pass device just below conduction
+* The replica's gate sits I x RL below its drain, so the pass device, with its gate at that
+* drain, carries tens of nA during the hold.
+XMRP  rp       rq       vdd   vdd   sg13_hv_pmos w=8u   l=4u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ copy of XMP
+XRL   rp       rq       vss         rppd         w=0.5u l=480u b=0                                          $ 250k, 0.25 V at 1 uA
+XMKP  rq       nbn      kp    vss   sg13_hv_nmos w=1u   l=5u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ short, light on nbn
+XMGP  kp       hold     vss   vss   sg13_hv_nmos w=1u   l=1u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* switches
+* o1, nz and pgate rest below 1 V when the bias starts on a slow ramp, where a PMOS alone does
+* not conduct, so each gets a transmission gate. nz is held with o1, so CC is charged through
+* the replicas and not through RZ (4.8 us).
+XMH1  o1       bias_ok  r9    vdd   sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMH2  o1       hold     r9    vss   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMH3  nz       bias_ok  r9    vdd   sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMH4  nz       hold     r9    vss   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMH5  pgate    bias_ok  rp    vdd   sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMH6  pgate    hold     rp    vss   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* rail held low
+* The start of the bias drags pgate down through CC before the replicas have recharged it, so
+* the pass device's current of that moment goes to ground here instead of lifting VREG.
+XMV1  vreg     hold     vss   vss   sg13_hv_nmos w=4u   l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 *-------------------------------------------------------------------------------
 * Wire loads
@@ -88,5 +126,8 @@ XCW2  o1       vss                  cparasitic   c=10f
 XCW3  pgate    vss                  cparasitic   c=10f
 XCW4  vreg     vss                  cparasitic   c=20f
 XCW5  tail     vss                  cparasitic   c=5f
+XCW6  r9       vss                  cparasitic   c=5f
+XCW7  rp       vss                  cparasitic   c=5f
+XCW8  hold     vss                  cparasitic   c=5f
 
 .ends
