@@ -38,15 +38,39 @@ let psrr_1k_db = -gain_1k
 let psrr_100k_db = -gain_100k
 let psrr_1m_db = -gain_1m
 
+* worst rejection from 100 kHz to 10 MHz, and where it lies
+let gain = vdb(vref)
+let freq = real(frequency)
+let count = length(freq)
+let index = 0
+let gain_worst = -1000
+let f_worst = 0
+while index < count
+  if freq[index] >= 100e3
+    if freq[index] <= 10e6
+      if gain[index] > gain_worst
+        let gain_worst = gain[index]
+        let f_worst = freq[index]
+      end
+    end
+  end
+  let index = index + 1
+end
+let psrr_min_db = -gain_worst
+let psrr_min_khz = f_worst / 1000
+
 * A core that has not started rejects everything, so report zero rejection.
 if $started_v < 0.5
   let psrr_1k_db = 0
   let psrr_100k_db = 0
   let psrr_1m_db = 0
+  let psrr_min_db = 0
 end
 
 echo "psrr_1k_db = $&psrr_1k_db"
 echo "psrr_100k_db = $&psrr_100k_db"
 echo "psrr_1m_db = $&psrr_1m_db"
+echo "psrr_min_db = $&psrr_min_db"
+echo "psrr_min_khz = $&psrr_min_khz"
 .endc
 .end

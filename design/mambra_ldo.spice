@@ -15,7 +15,7 @@ XMB2  nbn      nbn      vss   vss   sg13_hv_nmos w=6u   l=30u  ng=1 as=2.04p  ad
 * nbn drives about 1800 um2 of long-channel gates from 1 uA and settles microseconds after vbp.
 * A fourfold feed and diode are added while bias_ok is low, so the sinks and the pre-bias below
 * have settled when the hold releases.
-XMB5  nb5      vbp      vdd   vdd   sg13_hv_pmos w=8u   l=4u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ 4 uA
+XMB5  nb5      vbp      vdd   vdd   sg13_hv_pmos w=8u   l=4u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ four XMB1
 XMB6  nbn      bias_ok  nb5   vdd   sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XMB7  nbn      nbn      nb7   vss   sg13_hv_nmos w=4.8u l=6u   ng=1 as=1.63p  ad=1.63p  ps=10.28u pd=10.28u $ W/L of four XMB2
 XMB8  nb7      hold     vss   vss   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
@@ -31,10 +31,16 @@ XMB4  ncn      ncn      vss   vss   sg13_hv_nmos w=1u   l=24u  ng=1 as=0.34p  ad
 * tail
 XM0   tail     vbp      vdd   vdd   sg13_hv_pmos w=4u   l=4u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ 2 uA, slew rate into CC
 
+* reference filter
+* bias_ok, which rides vdd, reaches vref_ldo through the gate of the bias block's dump switch
+* (about -40 dB above 30 kHz). This second pole, near 32 kHz, keeps that out of the loop.
+XRFL  vref_ldo vrf      vss         rppd         w=0.5u l=1923u b=0                                         $ 1.0M
+XCFL  vrf      vss                  cap_cmim     w=57.7u l=57.7u                                            $ 5 pF
+
 * input pair
 XRS1  tail     s1       vss         rppd         w=0.5u l=610u b=0                                          $ 310k, gm near 2.9 uS
 XRS2  tail     s2       vss         rppd         w=0.5u l=610u b=0
-XM1   f1       vref_ldo s1    s1    sg13_hv_pmos w=40u  l=4u   ng=1 as=13.6p  ad=13.6p  ps=80.68u pd=80.68u $ 160 um2, offset
+XM1   f1       vrf      s1    s1    sg13_hv_pmos w=40u  l=4u   ng=1 as=13.6p  ad=13.6p  ps=80.68u pd=80.68u $ 160 um2, offset
 XM2   f2       fb       s2    s2    sg13_hv_pmos w=40u  l=4u   ng=1 as=13.6p  ad=13.6p  ps=80.68u pd=80.68u
 
 * fold sinks
@@ -53,7 +59,7 @@ XM8   o1       d1       vdd   vdd   sg13_hv_pmos w=2u   l=24u  ng=1 as=0.68p  ad
 * Second stage
 *-------------------------------------------------------------------------------
 
-XM9   pgate    o1       vdd   vdd   sg13_hv_pmos w=16u  l=4u   ng=1 as=5.44p  ad=5.44p  ps=32.68u pd=32.68u $ wide, CC starts near its hold voltage
+XM9   pgate    o1       vdd   vdd   sg13_hv_pmos w=16u  l=4u   ng=1 as=5.44p  ad=5.44p  ps=32.68u pd=32.68u $ VSG near 0.9 V at 4 uA, close to XMP's turn-on
 XM10  pgate    nbn      vss   vss   sg13_hv_nmos w=24u  l=30u  ng=1 as=8.16p  ad=8.16p  ps=48.68u pd=48.68u $ 4 uA
 
 * compensation
@@ -75,10 +81,16 @@ XRD4  nd3      nd4      vss         rppd         w=0.5u l=240u b=0
 XRD5  nd4      vss      vss         rppd         w=0.5u l=240u b=0
 
 * output capacitor
-XCO1  vreg     vss                  cap_cmim     w=58u  l=58u
-XCO2  vreg     vss                  cap_cmim     w=58u  l=58u
-XCO3  vreg     vss                  cap_cmim     w=58u  l=58u
-XCO4  vreg     vss                  cap_cmim     w=58u  l=58u
+* 67.5 pF puts the loop's crossover near 130 kHz, below the band where the core rejects
+* least, and the kit allows at most 5625 um2 for each MIM device.
+XCO1  vreg     vss                  cap_cmim     w=75u  l=75u                                               $ 8.4 pF
+XCO2  vreg     vss                  cap_cmim     w=75u  l=75u
+XCO3  vreg     vss                  cap_cmim     w=75u  l=75u
+XCO4  vreg     vss                  cap_cmim     w=75u  l=75u
+XCO5  vreg     vss                  cap_cmim     w=75u  l=75u
+XCO6  vreg     vss                  cap_cmim     w=75u  l=75u
+XCO7  vreg     vss                  cap_cmim     w=75u  l=75u
+XCO8  vreg     vss                  cap_cmim     w=75u  l=75u
 
 *-------------------------------------------------------------------------------
 * Hold and pre-bias
@@ -90,14 +102,14 @@ XMI2  hold     bias_ok  vss   vss   sg13_hv_nmos w=1u   l=1u   ng=1 as=0.34p  ad
 
 * o1 and nz pre-bias: M9 replica at the M10 current density
 XMR9  r9       r9       vdd   vdd   sg13_hv_pmos w=8u   l=4u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ half of M9
-XMK9  r9       nbn      k9    vss   sg13_hv_nmos w=12u  l=30u  ng=1 as=4.08p  ad=4.08p  ps=24.68u pd=24.68u $ half of M10, 2 uA
+XMK9  r9       nbn      k9    vss   sg13_hv_nmos w=12u  l=30u  ng=1 as=4.08p  ad=4.08p  ps=24.68u pd=24.68u $ half of M10
 XMG9  k9       hold     vss   vss   sg13_hv_nmos w=1u   l=1u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * pgate pre-bias: the pass device just below conduction
 * The replica's gate sits I x RL below its drain, so the pass device, with its gate at that
-* drain, carries tens of nA during the hold.
+* drain, carries 30 to 110 nA during the hold.
 XMRP  rp       rq       vdd   vdd   sg13_hv_pmos w=8u   l=4u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ copy of XMP
-XRL   rp       rq       vss         rppd         w=0.5u l=480u b=0                                          $ 250k, 0.25 V at 1 uA
+XRL   rp       rq       vss         rppd         w=0.5u l=480u b=0                                          $ 250k
 XMKP  rq       nbn      kp    vss   sg13_hv_nmos w=1u   l=5u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ short, light on nbn
 XMGP  kp       hold     vss   vss   sg13_hv_nmos w=1u   l=1u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
@@ -126,8 +138,9 @@ XCW2  o1       vss                  cparasitic   c=10f
 XCW3  pgate    vss                  cparasitic   c=10f
 XCW4  vreg     vss                  cparasitic   c=20f
 XCW5  tail     vss                  cparasitic   c=5f
-XCW6  r9       vss                  cparasitic   c=5f
-XCW7  rp       vss                  cparasitic   c=5f
-XCW8  hold     vss                  cparasitic   c=5f
+XCW6  vrf      vss                  cparasitic   c=5f
+XCW7  r9       vss                  cparasitic   c=5f
+XCW8  rp       vss                  cparasitic   c=5f
+XCW9  hold     vss                  cparasitic   c=5f
 
 .ends

@@ -149,6 +149,14 @@ Fix
   finds its operating point. The bench stops with an error if VREF is below
   0.5 V at any point, so a false state can no longer pass as a figure.
 
+1.10 Rail excess taken for a unit slip
+--------------------------------------
+
+With the soft start in place the power-up benches printed vreg_excess_mv of
+1 to 10 mV against a limit of 100 mV, and signoff reported the row as not
+measured, taking the small value for a figure without its prefix. The three
+power-up benches now list the figure as printed as it is.
+
 2 Core
 ======
 
@@ -225,3 +233,76 @@ Status
   scratch, and at ff_hot that search is upset by small changes in the bias
   block. The next step is to start every DC analysis from a power-up state, as
   the loop-gain runs already do, and then change the detector again.
+
+4 Pre-regulator
+===============
+
+4.1 Rail jumped ahead of its command at the release of the hold
+---------------------------------------------------------------
+
+Symptom
+  On a 10 us ramp at ss_cold VREG rose to 0.96 V within 3 us of the release
+  while vref_ldo / 0.8 was 0.2 V, fell back to 0.43 V as the core started,
+  and the core made a false start. vreg_excess_mv was 787 mV on the 10 us
+  ramp and 278 mV on the 200 us ramp (ss_cold).
+
+Cause
+  The hold railed o1 and pgate to vdd, so CC held 0 V and M9 was off at the
+  release. M10 then pulled pgate down with nothing to balance it, and the
+  pass device turned on fully before the first stage could move o1.
+
+Fix
+  During the hold o1 and nz are held at a replica of M9 at the M10 current
+  density, pgate at a replica of the pass device just below conduction, and
+  VREG is held low. The design went through the steps below, each run at tt,
+  ss_cold and ff_hot on the 10 us ramp (scratch decks, excess in mV).
+
+  1. Replicas of M9 (a quarter) and of the pass device, switched in by
+     bias_ok: 200 to 410. nbn, which drives about 1800 um2 of long-channel
+     gates from 1 uA, settled 3 us after vbp, so the tail ran ahead of the fold
+     sinks and the fold nodes sat at the tail when the hold released.
+  2. A fourfold feed and diode on nbn during the hold: 200 to 400. The
+     replica of M9 now settled, but CC charged through RZ (4.8 us) and the
+     charging current, amplified four times by the quarter-size replica, left
+     M9 3 uA short of M10 at ff_hot.
+  3. nz held with o1, so CC charges through the replicas: 230 to 350. CC still
+     needed about 0.8 V, 6 pC, in the 1.3 us between the start of the bias and
+     the release at ff_hot.
+  4. M9 from 2/4 um to 16/4 um, so its VSG at 4 uA (0.92 V at tt) lies close
+     to the pass device's turn-on and CC needs only 0.24 to 0.38 V in the hold:
+     38 to 66. The 200 us ramp still gave 250 mV at tt and ss_cold, because the
+     bias starts at 1.2 to 1.5 V of supply, where the PMOS switch on pgate did
+     not conduct and CC dragged pgate down.
+  5. Transmission gates on o1, nz and pgate, and an NMOS holding VREG low
+     during the hold: 1 to 8 on both ramps.
+
+  With the output capacitor and reference filter of section 4.2 the power-up
+  benches give vreg_excess_mv of 1.5, 1.1 and 2.1 (10 us ramp), 2.6, 1.1 and
+  4.2 (200 us ramp) at tt, ss_cold and ff_hot, and 1.0 and 1.4 on the 1 us ramp
+  at ss_cold and ff_hot. VREG then lags its command through the soft start.
+
+4.2 Supply rejection dipped between 100 kHz and 1 MHz
+-----------------------------------------------------
+
+Symptom
+  The rejection fell to 45.6 dB at 316 kHz (tt, 3.3 V) and 45.2 dB at
+  316 kHz (ff_hot, 3.6 V), against 50 dB from 100 kHz to 10 MHz.
+
+Cause
+  The pre-regulator loop crossed over at 325 kHz, where VREG rejected only
+  31 dB, and the core rejects VREG ripple least near the same frequency
+  (20.5 dB at 316 kHz, run with VREG from an ideal source). The path from vdd
+  to VREF through the bias block alone gave 51.7 dB there and added in phase.
+  vref_ldo also carried -40 dB of supply ripple above 30 kHz, coupled from
+  bias_ok through the gate of the bias block's dump switch.
+
+Fix
+  The output capacitor grows from 20 pF to 67.5 pF (eight MIM devices of
+  5625 um2), which moves the crossover to 130 kHz with 68 to 71 degrees of
+  phase margin, and a 1 MOhm, 5 pF filter (32 kHz) feeds vref_ldo to the
+  input pair. Runs that changed the result by 1 dB or less: CC of 6 pF and
+  10 pF, 0.5 pF from pgate to vdd, 0.5 pF from o1 to vdd. The worst rejection
+  in the band is now 52.1 and 52.3 dB (tt), 52.7 and 52.8 dB (ss_cold) and
+  50.8 and 51.5 dB (ff_hot) at 2.7 and 3.6 V, near 250 to 280 kHz. With 20 uA
+  more load on VREG and the post-filter resistor doubled (scratch decks) the
+  band holds 54.4 dB at ff_hot and the phase margin is 82 degrees.
