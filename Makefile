@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 RECORDS := doc/records
 
-.PHONY: all check test signoff sim pending npn-pair ramp-1us clean
+.PHONY: all check test signoff sim pending rules npn-pair ramp-1us clean
 
 all: check
 
@@ -27,6 +27,10 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# project measurement of LU.b and wide-metal spacing on the core
+rules:
+	$(PYTHON) layout/rules.py build/layout/mambra_core.gds
 
 # one bench at one corner while designing
 sim:

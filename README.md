@@ -130,7 +130,11 @@ make check                          # pytest, signoff run on each configuration,
 runs `make check`. Other targets run one bench at one corner (`make sim
 BENCH=NAME CORNER=NAME`), the npn pair at the three corners (`make npn-pair`)
 and the 1 us supply ramp at ss_cold and ff_hot (`make ramp-1us`), whose
-outputs are kept in `doc/records/`.
+outputs are kept in `doc/records/`. `make rules` measures LU.b and the
+wide-metal spacing rules on `build/layout/mambra_core.gds` with the project's
+own script, which counts only contacted substrate ties and requires every part
+of an N+ area to lie within 20 um of one. It stays out of `make check` until
+the core layout is drawn.
 
 ## 5 Files
 
@@ -141,6 +145,7 @@ The project is laid out as shown in the next table.
 | design/     | one subcircuit a block, and the top level mambra            |
 | benches/    | ngspice decks of the benches                                |
 | mambra/     | trim procedure, box-method TC, loop-gain and command benches |
+| layout/     | rule measurement of LU.b and wide-metal spacing             |
 | signoff/    | configuration, locked limits and the pending list           |
 | tests/      | pytest tests, with their inputs in tests/cases/             |
 | doc/        | design notes, design review, failure notes, run records     |
