@@ -192,6 +192,109 @@ Fix
   43.3, 38.9 and 34.7 C, and box TC of 1.58, 2.19, 2.55 and 2.91 ppm/C;
   43 fingers puts the breakpoint near the middle of the window.
 
+2.3 Operating point lost after the core revision
+------------------------------------------------
+
+Symptom
+  With the revised core (8:1 current ratio in the npn pair, wider OTA tails,
+  larger OTA pairs) the oppoint bench at tt stopped with "Transient op failed,
+  timestep too small". With gmin stepping allowed the operating point after a
+  change of trim code (dac bench) or at the first point of a DC sweep landed in
+  the zero-current state (VREF near 1e-38 V) at codes 11 to 31.
+
+Cause
+  Newton iteration on the whole circuit does not converge from a cold start,
+  and it does not converge from a neighbouring solution either: a DC sweep of
+  VDD in 50 mV steps or of temperature in 1 K steps failed at every point, on
+  the first circuit too. ngspice starts each operating point afresh, and gmin
+  stepping then settles in whichever state it meets. The first circuit passed
+  because gmin stepping happened to reach the running state.
+
+Fix
+  Every operating point that plain iteration and gmin stepping miss is taken
+  from a 200 us transient with the supplies ramped over 10 us (ngspice
+  optran, set once for the plain decks and the command benches). The command
+  benches seed every node from a power-up transient of their own at the same
+  corner and code, as the loop-gain runs did, and use one deck for each
+  operating point, because the seeds serve only the first op of a deck. The
+  dac bench became a command bench for this reason. The OTA loads stay at
+  20/10 um, with which gmin stepping converges from the seeds.
+
+2.4 Tilt at the corners from mixed finger widths
+------------------------------------------------
+
+Symptom
+  With Q1's mirror M1 drawn as 75 fingers of 4 um against 0.5 um fingers in
+  M2, the nominal TC after trim was 2.0 ppm/C at tt but 39.1 ppm/C at ss_cold
+  and 59.4 ppm/C at ff_hot (trim bench, no mismatch), and VREF at code 16
+  moved from 0.700 V to 0.710 and 0.687 V.
+
+Cause
+  The M1 to M2 current ratio was 6.39 at tt and 7.00 at ss_cold instead of 8,
+  because the narrow-width threshold shift differs between the two widths.
+  In weak inversion that ratio also moves with temperature, so dVBE was no
+  longer PTAT and the trim turned the error into a slope.
+
+Fix
+  M1 is 600 fingers of 0.5 um, the same finger as M2, the DAC units and the
+  other PTAT copies. The ratio is then geometric, and the three corners agree
+  within 4 mV at code 16.
+
+2.5 A driven trim pin fed the core rail during power-up
+-------------------------------------------------------
+
+Symptom
+  With a PMOS pull-up on trim4 (drain on the pin, well on vreg) the startup
+  bench at tt gave vreg_excess_mv = 347.6: VREG reached 0.28 V at 3 us while
+  the supply was still at 1 V and bias_ok held. A 250 kOhm rppd pull-up in its
+  place gave 78 mV, and about 0.85 V of VREG on the 200 us ramp by estimate.
+
+Cause
+  The benches drive trim4 to 1.2 V from 1 us. The PMOS drain junction, and
+  then the resistor, conducted from the pin into VREG before the pre-regulator
+  could hold it.
+
+Fix
+  trim4 is pulled up by an NMOS follower from vreg, which cannot conduct while
+  VREG is below the pin. An open pin rests about one threshold below VREG
+  (1.07 to 1.12 V) and reads high. vreg_excess_mv is 1.5 mV at tt again.
+
+2.6 OTA tail margin against the zero-current check
+--------------------------------------------------
+
+Symptom
+  Tails and iota diodes of 4/8 um put iota at 0.286 V (tt) and 0.242 V
+  (ff_hot), below the 0.3 V of the op_iota row that tells a running bias
+  from a dead one.
+
+Cause
+  The wider diode runs in weak inversion, so its gate voltage falls by about
+  0.19 V against the first cut's 1/8 um.
+
+Fix
+  Tails and diodes of 2/8 um: iota is 0.328 V at ff_hot, and the tail keeps
+  0.239 V between its drain voltage and its saturation voltage there, against
+  86 mV before.
+
+2.7 Slower settling with the larger A2 compensation
+---------------------------------------------------
+
+Symptom
+  VREF settled within 1% in 90.9 us at ss_cold (limit 100 us), against
+  67 us with the first core.
+
+Cause
+  a2out rides VREG, so while VREG approaches its final value A2 must move C2
+  at the rate of VREG. The input error needed for that is C2 dVREG/dt / gm,
+  about 4 mV on node C with 18 pF, which pulls the CTAT current and VREF along
+  with VREG. The core's own DC rejection of VREG is 66 dB (core alone, VREG
+  swept from 1.15 to 1.40 V).
+
+Fix
+  C2 from 18 pF to 12 pF, which keeps 59.7 to 62.7 degrees of A2 phase margin:
+  87.9 us at ss_cold. The margin to the limit stays small, and the slow part
+  is VREG's approach behind the reference filters.
+
 3 Bias
 ======
 

@@ -1,0 +1,46 @@
+Mambra core start-up device leakage into the A1 output
+*-------------------------------------------------------------------------------
+* leakage.sp  current of XMs3 into a1out once the core runs
+*-------------------------------------------------------------------------------
+.include design/mambra.spice
+
+* supply and load
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 0.5
+cload   vref   0   2p
+
+* trim pins at code 16
+vtrim0 pin0 0 0
+vtrim1 pin1 0 0
+vtrim2 pin2 0 0
+vtrim3 pin3 0 0
+vtrim4 pin4 0 {vdig}
+rtrim0 pin0 trim0 1k
+rtrim1 pin1 trim1 1k
+rtrim2 pin2 trim2 1k
+rtrim3 pin3 trim3 1k
+rtrim4 pin4 trim4 1k
+
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra
+
+.option method=gear reltol=1e-4
+
+.control
+op
+let started = v(vref)
+
+* XMs3 has its source and body on a1out: channel, gate and drain junction currents
+* all leave through those two terminals. Its n-well diode is not in the model.
+let leak = @n.xdut.xcore.xms3.nsg13_lv_pmos[ise] + @n.xdut.xcore.xms3.nsg13_lv_pmos[ibe]
+let leak_na = abs(leak) * 1e9
+let junction_na = abs(@n.xdut.xcore.xms3.nsg13_lv_pmos[ijd]) * 1e9
+
+* A core that has not started leaks nothing, so report an impossible figure.
+if started < 0.5
+  let leak_na = 999
+end
+
+echo "leak_na = $&leak_na"
+echo "junction_na = $&junction_na"
+.endc
+.end
