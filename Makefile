@@ -7,12 +7,27 @@ CORNER  ?= tt
 PYTHON  ?= python3
 RECORDS := doc/records
 
-.PHONY: all check test signoff sim pending rules npn-pair ramp-1us clean
+.PHONY: all help deps check test signoff sim pending rules npn-pair ramp-1us crossings clean
 
 all: check
 
-# whole check, as CI runs it
-check: test signoff pending
+help:
+	@echo "make check          pytest, pending list, then signoff run on each configuration"
+	@echo "make sim BENCH=startup CORNER=tt   one bench at one corner"
+	@echo "make test           pytest alone"
+	@echo "make rules          own LU.b and wide-metal measurement on the core GDS"
+	@echo "make npn-pair       npn pair against temperature at three corners (record)"
+	@echo "make ramp-1us       1 us supply ramp at ss_cold and ff_hot (record)"
+	@echo "make crossings      shortest benches at the crossings of the ranges (record)"
+	@echo "make clean          remove build/"
+
+# Python packages of the checks, kept out of HOME
+deps:
+	@PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 \
+	  $(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
+
+# whole check, as CI runs it; the sign-off verdict is the last line
+check: deps test pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +64,12 @@ ramp-1us:
 	for corner in ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) startup_1us --corner $$corner; \
 	done 2>&1 | tee $(RECORDS)/ramp_1us.txt
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings:
+	@mkdir -p $(RECORDS)
+	signoff sim benches/crossings.toml oppoint rail psrr startup core_loop ldo_loop \
+	  --out build/crossings 2>&1 | tee $(RECORDS)/crossings.txt
 
 clean:
 	rm -rf build
