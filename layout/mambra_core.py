@@ -1,0 +1,548 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# mambra_core.py  core layout from the SG13G2 KLayout PCells
+# ------------------------------------------------------------------------------
+import os
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+KIT = Path(os.environ.get("KLAYOUT_PATH",
+                          os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")))
+sys.path += [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+OUTPUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/mambra_core.gds")
+PORTS = ["vreg", "vss", "iota", "trim0", "trim1", "trim2", "trim3", "trim4", "vref"]
+
+# ------------------------------------------------------------------------------
+# Device sizes, um (finger width, length, fingers), as in the schematic
+# ------------------------------------------------------------------------------
+PTAT_L      = 6.0
+M1_FINGER   = 4.0
+M1_FINGERS  = 78
+UNIT_FINGER = 0.5
+M2_FINGERS  = 78
+M4_FINGERS  = 62
+DAC_FINGERS = [1, 2, 4, 8, 16]
+M6_FINGERS  = 39
+MS1_FINGERS = 20
+
+CTAT_L      = 12.0
+CTAT_FINGER = 2.0
+M3_FINGERS  = 40
+M5_FINGERS  = 40
+M9_FINGERS  = 20
+
+PWL_L       = 8.0
+PWL_FINGER  = 1.0
+M7_FINGERS  = 23
+M8_FINGERS  = 49
+
+R_WIDTH     = 1.0
+R_LENGTH    = 21.0
+R1_UNITS    = 10
+R2_UNITS    = 29
+R3_UNITS    = 19
+R4_UNITS    = 5
+R5_WIDTH    = 0.5
+R5_LENGTH   = 60.5
+R5_UNITS    = 16
+
+C5_SIDE     = 57.7
+C5_UNITS    = 2
+C2_SIDE     = 63.2
+C2_UNITS    = 3
+
+Q2_UNITS    = 8
+
+# ------------------------------------------------------------------------------
+# Drawing rules, um
+# ------------------------------------------------------------------------------
+ROW_LENGTH   = 260.0
+UNIT_GAP     = 1.0
+TRACK_PITCH  = 0.8
+WIRE         = 0.3
+VIA          = 0.19
+CHANNEL_GAP  = 1.0
+TIE_GAP      = 1.0
+TRUNK_MARGIN = 4.0
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "TopMetal1": (126, 0), "Metal5": (67, 0), "Metal2.text": (10, 25),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("mambra_core")
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def pcell(name, params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}")
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Units: a PCell with its pins
+# ------------------------------------------------------------------------------
+# A pin is (x, y, net, side). Side "up" is routed to the channel above the
+# row, "down" to the channel below it. Every pin sits on Metal1 and gets a
+# Via1, except those marked "m2" that already are on Metal2.
+class Unit:
+    def __init__(self, cell, pins, draw=None, kind=""):
+        self.cell = cell
+        self.pins = pins
+        self.draw = draw
+        self.kind = kind
+        bbox = cell.dbbox()
+        self.left, self.right = bbox.left, bbox.right
+        self.bottom, self.top = bbox.bottom, bbox.top
+        for x, y, *_ in pins:
+            self.bottom = min(self.bottom, y - 0.2)
+            self.top = max(self.top, y + 0.2)
+
+
+def mos(model, finger, length, fingers, nets, gate):
+    """nets: one per source/drain strip, left to right"""
+    assert len(nets) == fingers + 1
+    cell = pcell("pmos" if "pmos" in model else "nmos",
+                 {"model": model, "w": um(finger * fingers), "l": um(length), "ng": fingers})
+    pitch = length + 0.38
+    pins = [(0.15 + i * pitch, finger - 0.145, net, "up") for i, net in enumerate(nets)]
+    gate_x = 0.34 + (fingers * pitch - 0.38) / 2
+    pins.append((gate_x, -0.37, gate, "down"))
+
+    def draw(x, y):
+        for i in range(fingers + 1):
+            strip = x + 0.15 + i * pitch
+            box("Metal1", strip - 0.145, y + finger - 0.29, strip + 0.145, y + finger)
+        box("GatPoly", x + 0.34, y - 0.62, x + 0.34 + fingers * pitch - 0.38, y - 0.12)
+        square("Cont", x + gate_x, y - 0.37, 0.16)
+        square("Metal1", x + gate_x, y - 0.37, 0.36)
+    unit = Unit(cell, pins, draw, "mos")
+    unit.bottom = min(unit.bottom, -0.7)
+    return unit
+
+
+def pmos(finger, length, fingers, nets, gate):
+    return mos("sg13_lv_pmos", finger, length, fingers, nets, gate)
+
+
+def nmos(finger, length, fingers, nets, gate):
+    return mos("sg13_lv_nmos", finger, length, fingers, nets, gate)
+
+
+def resistor(width, length, top_net, bottom_net):
+    cell = pcell("rppd", {"w": um(width), "l": um(length), "b": 0, "ps": "0.18u"})
+    return Unit(cell, [(width / 2, length + 0.28, top_net, "up"),
+                       (width / 2, -0.28, bottom_net, "down")], kind="res")
+
+
+def npn(net):
+    # Base and collector are joined beside the emitter; the emitter goes to the
+    # row's own Metal3 line through a Via2 on its Metal2 plate.
+    cell = pcell("npn13G2", {"Nx": 1})
+
+    def draw(x, y):
+        box("Metal1", x + 0.9, y + 1.01, x + 1.6, y + 1.25)
+        box("Metal1", x + 0.9, y - 1.26, x + 1.6, y - 1.02)
+        box("Metal1", x + 1.3, y - 1.26, x + 1.6, y + 1.25)
+    return Unit(cell, [(-0.5, 1.13, net, "up"), (0.0, 0.0, "vss", "emitter")], draw, "npn")
+
+
+def cap(side, top_net, bottom_net):
+    cell = pcell("cmim", {"w": um(side), "l": um(side)})
+    top_stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1"})
+    bottom_stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5"})
+    middle = side / 2
+
+    def draw(x, y):
+        box("TopMetal1", x + middle - 1.0, y + side - 1.0, x + middle + 1.0, y + side + 3.0)
+        top.insert(db.DCellInstArray(top_stack.cell_index(), db.DTrans(x + middle, y + side + 2.2)))
+        box("Metal5", x + middle - 1.0, y - 0.5, x + middle + 1.0, y - 3.0)
+        top.insert(db.DCellInstArray(bottom_stack.cell_index(), db.DTrans(x + middle, y - 2.4)))
+    unit = Unit(cell, [(middle, side + 2.2, top_net, "up m2"), (middle, -2.4, bottom_net, "down m2")],
+                draw, "cap")
+    unit.top, unit.bottom = side + 3.2, -3.4
+    return unit
+
+
+# ------------------------------------------------------------------------------
+# Placement helpers
+# ------------------------------------------------------------------------------
+def interleave(groups):
+    """groups: (name, count, factory); units spread evenly through the sequence"""
+    keyed = []
+    for order, (name, count, factory) in enumerate(groups):
+        for k in range(count):
+            keyed.append(((k + 0.5) / count, order, k, factory))
+    return [factory(k) for _, _, k, factory in sorted(keyed, key=lambda item: item[:3])]
+
+
+def wrap(units, dummy=None, length=ROW_LENGTH):
+    rows, row, used = [], [], 0.0
+    for unit in units:
+        width = unit.right - unit.left + UNIT_GAP
+        if row and used + width > length:
+            rows.append(row)
+            row, used = [], 0.0
+        row.append(unit)
+        used += width
+    rows.append(row)
+    if dummy:
+        rows = [[dummy()] + row + [dummy()] for row in rows]
+    return rows
+
+
+def fingers_to_units(fingers, per_unit=2):
+    sizes = [per_unit] * (fingers // per_unit)
+    if fingers % per_unit:
+        sizes.append(fingers % per_unit)
+    return sizes
+
+
+def strips(source, drain, fingers):
+    return [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+
+
+# ------------------------------------------------------------------------------
+# PTAT array: gate a1out, source vreg
+# ------------------------------------------------------------------------------
+def ptat_group(name, drain, finger, fingers, per_unit=2):
+    sizes = fingers_to_units(fingers, per_unit)
+    return (name, len(sizes),
+            lambda k: pmos(finger, PTAT_L, sizes[k], strips("vreg", drain, sizes[k]), "a1out"))
+
+
+ptat_groups = [
+    ptat_group("XM1", "na", M1_FINGER, M1_FINGERS),
+    ptat_group("XM2", "nb", UNIT_FINGER, M2_FINGERS),
+    ptat_group("XM4", "nout", UNIT_FINGER, M4_FINGERS),
+    ptat_group("XM6", "n7c", UNIT_FINGER, M6_FINGERS),
+    ptat_group("XMs1", "nsense", UNIT_FINGER, MS1_FINGERS),
+]
+for bit, fingers in enumerate(DAC_FINGERS):
+    ptat_groups.append(ptat_group(f"XMdac{bit}", f"ndac{bit}", UNIT_FINGER, fingers))
+
+
+def ptat_dummy():
+    return pmos(UNIT_FINGER, PTAT_L, 2, ["vreg"] * 3, "vreg")
+
+
+# ------------------------------------------------------------------------------
+# CTAT array: gate a2out, source vreg
+# ------------------------------------------------------------------------------
+def ctat_group(name, drain, fingers):
+    sizes = fingers_to_units(fingers)
+    return (name, len(sizes),
+            lambda k: pmos(CTAT_FINGER, CTAT_L, sizes[k], strips("vreg", drain, sizes[k]), "a2out"))
+
+
+ctat_groups = [ctat_group("XM3", "nc", M3_FINGERS),
+               ctat_group("XM5", "nout", M5_FINGERS),
+               ctat_group("XM9", "npwl", M9_FINGERS)]
+
+
+def ctat_dummy():
+    return pmos(CTAT_FINGER, CTAT_L, 2, ["vreg"] * 3, "vreg")
+
+
+# ------------------------------------------------------------------------------
+# PWL sink: M7 diode and M8 mirror
+# ------------------------------------------------------------------------------
+def pwl_group(name, drain, fingers):
+    sizes = fingers_to_units(fingers)
+    return (name, len(sizes),
+            lambda k: nmos(PWL_FINGER, PWL_L, sizes[k], strips("vss", drain, sizes[k]), "n7"))
+
+
+pwl_groups = [pwl_group("XM7", "n7", M7_FINGERS), pwl_group("XM8", "n8", M8_FINGERS)]
+
+
+def pwl_dummy():
+    return nmos(PWL_FINGER, PWL_L, 2, ["vss"] * 3, "vss")
+
+
+# ------------------------------------------------------------------------------
+# Resistor array: R1 to R4 units interleaved, series chains alternate ends
+# ------------------------------------------------------------------------------
+def chain(first, last, prefix, count):
+    nodes = [first] + [f"{prefix}_{k}" for k in range(1, count)] + [last]
+
+    def factory(k):
+        if k % 2 == 0:
+            return resistor(R_WIDTH, R_LENGTH, nodes[k + 1], nodes[k])
+        return resistor(R_WIDTH, R_LENGTH, nodes[k], nodes[k + 1])
+    return factory
+
+
+resistor_groups = [
+    ("R1", R1_UNITS, chain("nb", "nq2", "nr1", R1_UNITS)),
+    ("R2", R2_UNITS, chain("nc", "vss", "nr2", R2_UNITS)),
+    ("R3", R3_UNITS, chain("nout", "ntap", "nr3", R3_UNITS)),
+    ("R4", R4_UNITS, lambda k: resistor(R_WIDTH, R_LENGTH, "ntap", "vss")),
+]
+
+
+def r5_unit(k):
+    nodes = ["nout"] + [f"nr5_{j}" for j in range(1, R5_UNITS)] + ["vref"]
+    if k % 2 == 0:
+        return resistor(R5_WIDTH, R5_LENGTH, nodes[k + 1], nodes[k])
+    return resistor(R5_WIDTH, R5_LENGTH, nodes[k], nodes[k + 1])
+
+
+# ------------------------------------------------------------------------------
+# OTAs: common-centroid input pairs, mirror loads, tails
+# ------------------------------------------------------------------------------
+OTAS = {"xa1": ("nb", "na", "a1out"), "xa2": ("nc", "nb", "a2out")}
+
+pair_row, load_row = [], []
+for name, (inp, inn, out) in OTAS.items():
+    d1, tail = f"{name}_d1", f"{name}_tail"
+    pair_a = lambda: nmos(8.0, 16.0, 1, [tail, d1], inp)        # noqa: E731
+    pair_b = lambda: nmos(8.0, 16.0, 1, [tail, out], inn)       # noqa: E731
+    pair_row += [nmos(8.0, 16.0, 1, ["vss", "vss"], "vss"),
+                 pair_a(), pair_b(), pair_b(), pair_a(),
+                 nmos(8.0, 16.0, 1, ["vss", "vss"], "vss")]
+    load_a = lambda: pmos(10.0, 10.0, 1, ["vreg", d1], d1)      # noqa: E731
+    load_b = lambda: pmos(10.0, 10.0, 1, ["vreg", out], d1)     # noqa: E731
+    load_row += [pmos(10.0, 10.0, 1, ["vreg", "vreg"], "vreg"),
+                 load_a(), load_b(), load_b(), load_a(),
+                 pmos(10.0, 10.0, 1, ["vreg", "vreg"], "vreg")]
+
+# ------------------------------------------------------------------------------
+# Small devices
+# ------------------------------------------------------------------------------
+bias_row = [nmos(2.0, 8.0, 1, ["vss", "vss"], "vss"),
+            nmos(2.0, 8.0, 1, ["vss", "iota"], "iota"),
+            nmos(2.0, 8.0, 1, ["vss", "xa1_tail"], "iota"),
+            nmos(2.0, 8.0, 1, ["vss", "xa2_tail"], "iota"),
+            nmos(2.0, 8.0, 1, ["vss", "iota"], "iota"),
+            nmos(2.0, 8.0, 1, ["vss", "vss"], "vss"),
+            nmos(2.0, 2.0, 1, ["n7", "n7c"], "n7c"),
+            nmos(4.0, 2.0, 1, ["n8", "npwl"], "n7c")]
+
+long_nmos = [nmos(0.5, 40.0, 1, ["vss", "nsense"], "iota")]
+long_nmos += [nmos(0.5, 40.0, 1, ["vss", f"trim{bit}"], "vreg") for bit in range(4)]
+
+logic_nmos, logic_pmos, switches = [], [], []
+for bit in range(5):
+    logic_nmos += [nmos(0.5, 0.5, 1, ["vss", f"bitn{bit}"], f"trim{bit}"),
+                   nmos(0.5, 0.5, 1, ["vss", f"bit{bit}"], f"bitn{bit}")]
+    logic_pmos += [pmos(0.5, 1.0, 1, ["vreg", f"bitn{bit}"], f"trim{bit}"),
+                   pmos(0.5, 0.5, 1, ["vreg", f"bit{bit}"], f"bitn{bit}")]
+    switches += [pmos(1.0, 0.5, 1, [f"ndac{bit}", "nout"], f"bitn{bit}"),
+                 pmos(1.0, 0.5, 1, [f"ndac{bit}", "vss"], f"bit{bit}")]
+
+misc_pmos = logic_pmos + switches + [
+    pmos(2.0, 8.0, 1, ["vreg", "npwl"], "npwl"),
+    pmos(2.0, 8.0, 1, ["vreg", "ntap"], "npwl"),
+    pmos(0.5, 40.0, 1, ["vreg", "trim4"], "vss"),
+]
+
+# Ms3 has its body on a1out, so it sits in a well of its own.
+startup_row = [pmos(1.0, 0.5, 1, ["a1out", "vss"], "nsense")]
+
+npn_rows = []
+for row in range(3):
+    nets = ["na" if (row, column) == (1, 1) else "nq2" for column in range(3)]
+    npn_rows.append([npn(net) for net in nets])
+
+caps = [cap(C5_SIDE, "vref", "vss") for _ in range(C5_UNITS)]
+caps += [cap(C2_SIDE, "a2out", "nc") for _ in range(C2_UNITS)]
+
+# ------------------------------------------------------------------------------
+# Row list, bottom to top: (units, body, tie net)
+# ------------------------------------------------------------------------------
+ROWS = [(caps, "cap", None)]
+ROWS.append(([resistor(R5_WIDTH, R5_LENGTH, "vss", "vss")] + [r5_unit(k) for k in range(R5_UNITS)]
+             + [resistor(R5_WIDTH, R5_LENGTH, "vss", "vss")], "res", None))
+ROWS += [(row, "res", None) for row in
+         wrap(interleave(resistor_groups), lambda: resistor(R_WIDTH, R_LENGTH, "vss", "vss"))]
+ROWS += [(row, "npn", "vss") for row in npn_rows]
+ROWS += [(pair_row, "nmos", "vss"), (load_row, "pmos", "vreg"), (bias_row, "nmos", "vss"),
+         (long_nmos, "nmos", "vss"), (logic_nmos, "nmos", "vss")]
+ROWS += [(row, "nmos", "vss") for row in wrap(interleave(pwl_groups), pwl_dummy)]
+ROWS += [(row, "pmos", "vreg") for row in wrap(interleave(ptat_groups), ptat_dummy)]
+ROWS += [(row, "pmos", "vreg") for row in wrap(interleave(ctat_groups), ctat_dummy)]
+ROWS += [(row, "pmos", "vreg") for row in wrap(misc_pmos)]
+ROWS.append((startup_row, "pmos", "a1out"))
+
+# ------------------------------------------------------------------------------
+# Placement in x and channel contents
+# ------------------------------------------------------------------------------
+# Every row gets a channel above and one below. Metal2 runs vertically from a
+# pin to its Metal3 track; a net seen in more than one channel, or a port,
+# also gets a Metal2 trunk at the left, which each of its tracks reaches.
+placed = []
+channels = []
+for index, (units, body, tie) in enumerate(ROWS):
+    x = 0.0
+    positions = []
+    for unit in units:
+        x -= unit.left
+        positions.append(x)
+        x += unit.right + UNIT_GAP
+    length = x - UNIT_GAP
+    bottom = min(unit.bottom for unit in units)
+    height = max(unit.top for unit in units)
+    tie_box = None
+    if tie:
+        tie_box = (-2.5, height + TIE_GAP, length, height + TIE_GAP + 1.0)
+        height = tie_box[3]
+    placed.append(dict(units=units, positions=positions, body=body, tie=tie, tie_box=tie_box,
+                       length=length, bottom=bottom, height=height))
+    up = defaultdict(list)
+    down = defaultdict(list)
+    for unit, ux in zip(units, positions):
+        for px, py, net, side in unit.pins:
+            if side.startswith("up"):
+                up[net].append(ux + px)
+            elif side.startswith("down"):
+                down[net].append(ux + px)
+    if tie:
+        up[tie].append(-1.5)
+    channels.append((down, up))
+
+seen = defaultdict(int)
+for down, up in channels:
+    for net in set(down) | set(up):
+        seen[net] += 1
+npn_present = any(row["body"] == "npn" for row in placed)
+globals_ = sorted(net for net, count in seen.items() if count > 1 or net in PORTS)
+if npn_present and "vss" not in globals_:
+    globals_.append("vss")
+trunk_x = {net: i * TRACK_PITCH for i, net in enumerate(globals_)}
+origin_x = len(globals_) * TRACK_PITCH + TRUNK_MARGIN
+
+
+def assign_tracks(nets):
+    """left-edge track assignment; nets maps net to pin x list"""
+    spans = []
+    for net, xs in nets.items():
+        left = trunk_x[net] - origin_x if net in trunk_x else min(xs)
+        spans.append((left, max(xs), net))
+    spans.sort()
+    track_end = []
+    assigned = {}
+    for left, right, net in spans:
+        for track, end in enumerate(track_end):
+            if end + TRACK_PITCH < left:
+                track_end[track] = right
+                assigned[net] = (track, left, right)
+                break
+        else:
+            track_end.append(right)
+            assigned[net] = (len(track_end) - 1, left, right)
+    return assigned, len(track_end)
+
+
+# ------------------------------------------------------------------------------
+# Placement in y and drawing
+# ------------------------------------------------------------------------------
+trunk_span = defaultdict(list)
+y = 0.0
+
+
+def draw_channel(tracks, nets, base, direction, pin_y, x0):
+    """tracks grow away from the row: direction +1 above, -1 below"""
+    for net, (track, left, right) in tracks.items():
+        ty = base + direction * track * TRACK_PITCH
+        box("Metal3", x0 + left - 0.15, ty - WIRE / 2, x0 + right + 0.15, ty + WIRE / 2)
+        for px in nets[net]:
+            square("Via2", x0 + px, ty, VIA)
+        if net in trunk_x:
+            square("Via2", trunk_x[net], ty, VIA)
+            trunk_span[net].append(ty)
+        for px in nets[net]:
+            py = pin_y[(px, net, "up" if direction > 0 else "do")]
+            box("Metal2", x0 + px - WIRE / 2, py - 0.15 * direction, x0 + px + WIRE / 2, ty + 0.15 * direction)
+
+
+for row, (down, up) in zip(placed, channels):
+    down_tracks, down_count = assign_tracks(down)
+    up_tracks, up_count = assign_tracks(up)
+
+    y += CHANNEL_GAP
+    down_base = y + (down_count - 1) * TRACK_PITCH
+    y = down_base + CHANNEL_GAP - row["bottom"]
+    row_y = y
+    up_base = row_y + row["height"] + CHANNEL_GAP
+    y = up_base + (up_count - 1) * TRACK_PITCH + CHANNEL_GAP
+
+    x0 = origin_x
+    pin_y = {}
+    for unit, ux in zip(row["units"], row["positions"]):
+        top.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(x0 + ux, row_y)))
+        if unit.draw:
+            unit.draw(x0 + ux, row_y)
+        for px, py, net, side in unit.pins:
+            pin_y[(ux + px, net, side[:2])] = row_y + py
+            if side in ("up", "down"):
+                square("Via1", x0 + ux + px, row_y + py, VIA)
+            if side == "emitter":
+                square("Via2", x0 + ux + px, row_y + py, VIA)
+
+    if row["body"] == "npn":
+        first = x0 + row["positions"][0]
+        last = x0 + row["positions"][-1]
+        box("Metal3", trunk_x["vss"] - 0.15, row_y - WIRE / 2, last + 0.15, row_y + WIRE / 2)
+        square("Via2", trunk_x["vss"], row_y, VIA)
+        trunk_span["vss"].append(row_y)
+
+    if row["tie"]:
+        left, bottom, right, upper = row["tie_box"]
+        tap = "ntap1" if row["body"] == "pmos" else "ptap1"
+        cell = pcell(tap, {"w": um(right - left), "l": um(upper - bottom)})
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0 + left, row_y + bottom)))
+        pin_y[(-1.5, row["tie"], "up")] = row_y + bottom + 0.5
+        square("Via1", x0 - 1.5, row_y + bottom + 0.5, VIA)
+
+    if row["body"] == "pmos":
+        box("NWell", x0 - 3.0, row_y - 0.4, x0 + row["length"] + 0.5, row_y + row["height"] + 0.5)
+
+    draw_channel(down_tracks, down, down_base, -1, pin_y, x0)
+    draw_channel(up_tracks, up, up_base, 1, pin_y, x0)
+
+for net, ys in trunk_span.items():
+    x = trunk_x[net]
+    box("Metal2", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, max(ys) + 0.15)
+
+# ------------------------------------------------------------------------------
+# Port labels on the trunks
+# ------------------------------------------------------------------------------
+for net in PORTS:
+    ys = trunk_span[net]
+    top.shapes(layer["Metal2.text"]).insert(
+        db.DText(net, db.DTrans(trunk_x[net], (min(ys) + max(ys)) / 2)))
+
+# ------------------------------------------------------------------------------
+# Static cells and output
+# ------------------------------------------------------------------------------
+for instance in list(top.each_inst()):
+    instance.convert_to_static()
+layout.cleanup()
+
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(OUTPUT))
+bbox = top.dbbox()
+print(f"{OUTPUT}: {bbox.width():.1f} x {bbox.height():.1f} um, {len(globals_)} trunks, {len(ROWS)} rows")
