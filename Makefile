@@ -6,13 +6,16 @@ BENCH   ?= startup
 CORNER  ?= tt
 PYTHON  ?= python3
 RECORDS := doc/records
+GDS     := build/layout/mambra_core.gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all check test signoff sim pending rules npn-pair ramp-1us clean
+.PHONY: all check test layout layout-png signoff sim pending rules npn-pair ramp-1us clean
 
 all: check
 
 # whole check, as CI runs it
-check: test signoff pending
+check: test layout rules signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -28,9 +31,17 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# core layout from the kit PCells; the PCell import writes module copies to TMPDIR
+layout:
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON) layout/mambra_core.py $(GDS)
+
+layout-png: layout
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/plot.py -rd gds=$(GDS) -rd png=doc/mambra_core_layout.png
+
 # project measurement of LU.b and wide-metal spacing on the core
 rules:
-	$(PYTHON) layout/rules.py build/layout/mambra_core.gds
+	$(PYTHON) layout/rules.py $(GDS)
 
 # one bench at one corner while designing
 sim:

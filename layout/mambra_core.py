@@ -11,10 +11,19 @@ KIT = Path(os.environ.get("KLAYOUT_PATH",
                           os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")))
 sys.path += [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
 
-import klayout.db as db  # noqa: E402
+try:
+    import klayout.db as db
+except ImportError:
+    import pya as db
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-OUTPUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/mambra_core.gds")
+# Under klayout -zz -r the output path comes from -rd gds=PATH.
+if "gds" in globals():
+    OUTPUT = Path(globals()["gds"])
+elif len(sys.argv) > 1 and sys.argv[1].endswith(".gds"):
+    OUTPUT = Path(sys.argv[1])
+else:
+    OUTPUT = Path("build/layout/mambra_core.gds")
 PORTS = ["vreg", "vss", "iota", "trim0", "trim1", "trim2", "trim3", "trim4", "vref"]
 
 # ------------------------------------------------------------------------------
@@ -57,6 +66,18 @@ C2_SIDE     = 63.2
 C2_UNITS    = 3
 
 Q2_UNITS    = 8
+
+# finger width and length of the single-finger units
+OTA_PAIR    = (8.0, 16.0)
+OTA_LOAD    = (10.0, 10.0)
+TAIL        = (2.0, 8.0)
+M7C         = (2.0, 2.0)
+M8C         = (4.0, 2.0)
+M10         = (2.0, 8.0)
+PULL        = (0.5, 40.0)
+BUFFER      = (0.5, 1.0)
+INVERTER    = (0.5, 0.5)
+SWITCH      = (1.0, 0.5)
 
 # ------------------------------------------------------------------------------
 # Drawing rules, um
@@ -318,50 +339,50 @@ OTAS = {"xa1": ("nb", "na", "a1out"), "xa2": ("nc", "nb", "a2out")}
 pair_row, load_row = [], []
 for name, (inp, inn, out) in OTAS.items():
     d1, tail = f"{name}_d1", f"{name}_tail"
-    pair_a = lambda: nmos(8.0, 16.0, 1, [tail, d1], inp)        # noqa: E731
-    pair_b = lambda: nmos(8.0, 16.0, 1, [tail, out], inn)       # noqa: E731
-    pair_row += [nmos(8.0, 16.0, 1, ["vss", "vss"], "vss"),
-                 pair_a(), pair_b(), pair_b(), pair_a(),
-                 nmos(8.0, 16.0, 1, ["vss", "vss"], "vss")]
-    load_a = lambda: pmos(10.0, 10.0, 1, ["vreg", d1], d1)      # noqa: E731
-    load_b = lambda: pmos(10.0, 10.0, 1, ["vreg", out], d1)     # noqa: E731
-    load_row += [pmos(10.0, 10.0, 1, ["vreg", "vreg"], "vreg"),
-                 load_a(), load_b(), load_b(), load_a(),
-                 pmos(10.0, 10.0, 1, ["vreg", "vreg"], "vreg")]
+    pair_a = nmos(*OTA_PAIR, 1, [tail, d1], inp)
+    pair_b = nmos(*OTA_PAIR, 1, [tail, out], inn)
+    pair_dummy = nmos(*OTA_PAIR, 1, ["vss", "vss"], "vss")
+    pair_row += [pair_dummy, pair_a, pair_b, pair_b, pair_a, pair_dummy]
+    load_a = pmos(*OTA_LOAD, 1, ["vreg", d1], d1)
+    load_b = pmos(*OTA_LOAD, 1, ["vreg", out], d1)
+    load_dummy = pmos(*OTA_LOAD, 1, ["vreg", "vreg"], "vreg")
+    load_row += [load_dummy, load_a, load_b, load_b, load_a, load_dummy]
 
 # ------------------------------------------------------------------------------
 # Small devices
 # ------------------------------------------------------------------------------
-bias_row = [nmos(2.0, 8.0, 1, ["vss", "vss"], "vss"),
-            nmos(2.0, 8.0, 1, ["vss", "iota"], "iota"),
-            nmos(2.0, 8.0, 1, ["vss", "xa1_tail"], "iota"),
-            nmos(2.0, 8.0, 1, ["vss", "xa2_tail"], "iota"),
-            nmos(2.0, 8.0, 1, ["vss", "iota"], "iota"),
-            nmos(2.0, 8.0, 1, ["vss", "vss"], "vss"),
-            nmos(2.0, 2.0, 1, ["n7", "n7c"], "n7c"),
-            nmos(4.0, 2.0, 1, ["n8", "npwl"], "n7c")]
+bias_row = [nmos(*TAIL, 1, ["vss", "vss"], "vss"),
+            nmos(*TAIL, 1, ["vss", "iota"], "iota"),
+            nmos(*TAIL, 1, ["vss", "xa1_tail"], "iota"),
+            nmos(*TAIL, 1, ["vss", "xa2_tail"], "iota"),
+            nmos(*TAIL, 1, ["vss", "iota"], "iota"),
+            nmos(*TAIL, 1, ["vss", "vss"], "vss"),
+            nmos(*M7C, 1, ["n7", "n7c"], "n7c"),
+            nmos(*M8C, 1, ["n8", "npwl"], "n7c")]
 
-long_nmos = [nmos(0.5, 40.0, 1, ["vss", "nsense"], "iota")]
-long_nmos += [nmos(0.5, 40.0, 1, ["vss", f"trim{bit}"], "vreg") for bit in range(4)]
+long_nmos = [nmos(*PULL, 1, ["vss", "nsense"], "iota")]
+long_nmos += [nmos(*PULL, 1, ["vss", f"trim{bit}"], "vreg") for bit in range(4)]
 
 logic_nmos, logic_pmos, switches = [], [], []
 for bit in range(5):
-    logic_nmos += [nmos(0.5, 0.5, 1, ["vss", f"bitn{bit}"], f"trim{bit}"),
-                   nmos(0.5, 0.5, 1, ["vss", f"bit{bit}"], f"bitn{bit}")]
-    logic_pmos += [pmos(0.5, 1.0, 1, ["vreg", f"bitn{bit}"], f"trim{bit}"),
-                   pmos(0.5, 0.5, 1, ["vreg", f"bit{bit}"], f"bitn{bit}")]
-    switches += [pmos(1.0, 0.5, 1, [f"ndac{bit}", "nout"], f"bitn{bit}"),
-                 pmos(1.0, 0.5, 1, [f"ndac{bit}", "vss"], f"bit{bit}")]
+    logic_nmos += [nmos(*INVERTER, 1, ["vss", f"bitn{bit}"], f"trim{bit}"),
+                   nmos(*INVERTER, 1, ["vss", f"bit{bit}"], f"bitn{bit}")]
+    logic_pmos += [pmos(*BUFFER, 1, ["vreg", f"bitn{bit}"], f"trim{bit}"),
+                   pmos(*INVERTER, 1, ["vreg", f"bit{bit}"], f"bitn{bit}")]
+    switches += [pmos(*SWITCH, 1, [f"ndac{bit}", "nout"], f"bitn{bit}"),
+                 pmos(*SWITCH, 1, [f"ndac{bit}", "vss"], f"bit{bit}")]
 
 misc_pmos = logic_pmos + switches + [
-    pmos(2.0, 8.0, 1, ["vreg", "npwl"], "npwl"),
-    pmos(2.0, 8.0, 1, ["vreg", "ntap"], "npwl"),
-    pmos(0.5, 40.0, 1, ["vreg", "trim4"], "vss"),
+    pmos(*M10, 1, ["vreg", "npwl"], "npwl"),
+    pmos(*M10, 1, ["vreg", "ntap"], "npwl"),
+    pmos(*PULL, 1, ["vreg", "trim4"], "vss"),
 ]
 
 # Ms3 has its body on a1out, so it sits in a well of its own.
-startup_row = [pmos(1.0, 0.5, 1, ["a1out", "vss"], "nsense")]
+startup_row = [pmos(*SWITCH, 1, ["a1out", "vss"], "nsense")]
 
+# Q1 in the centre of a 3 by 3 array, the Q2 devices around it
+assert Q2_UNITS == 8
 npn_rows = []
 for row in range(3):
     nets = ["na" if (row, column) == (1, 1) else "nq2" for column in range(3)]
