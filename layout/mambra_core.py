@@ -395,10 +395,11 @@ caps += [cap(C2_SIDE, "a2out", "nc") for _ in range(C2_UNITS)]
 # Row list, bottom to top: (units, body, tie net)
 # ------------------------------------------------------------------------------
 ROWS = [(caps, "cap", None)]
-ROWS.append(([resistor(R5_WIDTH, R5_LENGTH, "vss", "vss")] + [r5_unit(k) for k in range(R5_UNITS)]
-             + [resistor(R5_WIDTH, R5_LENGTH, "vss", "vss")], "res", None))
-ROWS += [(row, "res", None) for row in
-         wrap(interleave(resistor_groups), lambda: resistor(R_WIDTH, R_LENGTH, "vss", "vss"))]
+# R5 stands beside the R1 to R4 array, in the same row.
+resistor_row = [resistor(R_WIDTH, R_LENGTH, "vss", "vss")] + interleave(resistor_groups)
+resistor_row += [resistor(R_WIDTH, R_LENGTH, "vss", "vss"), resistor(R5_WIDTH, R5_LENGTH, "vss", "vss")]
+resistor_row += [r5_unit(k) for k in range(R5_UNITS)] + [resistor(R5_WIDTH, R5_LENGTH, "vss", "vss")]
+ROWS.append((resistor_row, "res", None))
 ROWS += [(row, "npn", "vss") for row in npn_rows]
 ROWS += [(pair_row, "nmos", "vss"), (load_row, "pmos", "vreg"), (bias_row, "nmos", "vss"),
          (long_nmos, "nmos", "vss"), (logic_nmos, "nmos", "vss")]
@@ -502,6 +503,10 @@ def draw_channel(tracks, nets, base, direction, pin_y, x0):
 for row, (down, up) in zip(placed, channels):
     down_tracks, down_count = assign_tracks(down)
     up_tracks, up_count = assign_tracks(up)
+    if row["body"] == "npn":
+        # equal channels keep the three npn rows on one pitch
+        up_count = max(assign_tracks(channel[1])[1] for channel, other in zip(channels, placed)
+                       if other["body"] == "npn")
 
     y += CHANNEL_GAP
     down_base = y + (down_count - 1) * TRACK_PITCH
