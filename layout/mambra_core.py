@@ -82,7 +82,8 @@ SWITCH      = (1.0, 0.5)
 # ------------------------------------------------------------------------------
 # Drawing rules, um
 # ------------------------------------------------------------------------------
-ROW_LENGTH   = 260.0
+ROW_LENGTH   = 320.0
+UNIT_FINGERS = 2
 UNIT_GAP     = 1.0
 TRACK_PITCH  = 0.8
 WIRE         = 0.3
@@ -219,6 +220,10 @@ def interleave(groups):
     return [factory(k) for _, _, k, factory in sorted(keyed, key=lambda item: item[:3])]
 
 
+def row_length(units):
+    return sum(unit.right - unit.left + UNIT_GAP for unit in units)
+
+
 def wrap(units, dummy=None, length=ROW_LENGTH):
     rows, row, used = [], [], 0.0
     for unit in units:
@@ -234,7 +239,7 @@ def wrap(units, dummy=None, length=ROW_LENGTH):
     return rows
 
 
-def fingers_to_units(fingers, per_unit=2):
+def fingers_to_units(fingers, per_unit=UNIT_FINGERS):
     sizes = [per_unit] * (fingers // per_unit)
     if fingers % per_unit:
         sizes.append(fingers % per_unit)
@@ -248,8 +253,8 @@ def strips(source, drain, fingers):
 # ------------------------------------------------------------------------------
 # PTAT array: gate a1out, source vreg
 # ------------------------------------------------------------------------------
-def ptat_group(name, drain, finger, fingers, per_unit=2):
-    sizes = fingers_to_units(fingers, per_unit)
+def ptat_group(name, drain, finger, fingers):
+    sizes = fingers_to_units(fingers, UNIT_FINGERS)
     return (name, len(sizes),
             lambda k: pmos(finger, PTAT_L, sizes[k], strips("vreg", drain, sizes[k]), "a1out"))
 
@@ -395,11 +400,15 @@ caps += [cap(C2_SIDE, "a2out", "nc") for _ in range(C2_UNITS)]
 # Row list, bottom to top: (units, body, tie net)
 # ------------------------------------------------------------------------------
 ROWS = [(caps, "cap", None)]
-# R5 stands beside the R1 to R4 array, in the same row.
-resistor_row = [resistor(R_WIDTH, R_LENGTH, "vss", "vss")] + interleave(resistor_groups)
-resistor_row += [resistor(R_WIDTH, R_LENGTH, "vss", "vss"), resistor(R5_WIDTH, R5_LENGTH, "vss", "vss")]
-resistor_row += [r5_unit(k) for k in range(R5_UNITS)] + [resistor(R5_WIDTH, R5_LENGTH, "vss", "vss")]
-ROWS.append((resistor_row, "res", None))
+# R5 stands beside the R1 to R4 array, in its last row where it fits.
+resistor_rows = wrap(interleave(resistor_groups), lambda: resistor(R_WIDTH, R_LENGTH, "vss", "vss"))
+r5_row = [resistor(R5_WIDTH, R5_LENGTH, "vss", "vss")] + [r5_unit(k) for k in range(R5_UNITS)]
+r5_row += [resistor(R5_WIDTH, R5_LENGTH, "vss", "vss")]
+if row_length(resistor_rows[-1]) + row_length(r5_row) <= ROW_LENGTH:
+    resistor_rows[-1] += r5_row
+else:
+    resistor_rows.append(r5_row)
+ROWS += [(row, "res", None) for row in resistor_rows]
 ROWS += [(row, "npn", "vss") for row in npn_rows]
 ROWS += [(pair_row, "nmos", "vss"), (load_row, "pmos", "vreg"), (bias_row, "nmos", "vss"),
          (long_nmos, "nmos", "vss"), (logic_nmos, "nmos", "vss")]
