@@ -84,8 +84,9 @@ SWITCH      = (1.0, 0.5)
 # ------------------------------------------------------------------------------
 ROW_LENGTH   = 320.0
 UNIT_FINGERS = 2
-UNIT_GAP     = 1.0
-TRACK_PITCH  = 0.8
+UNIT_GAP     = 0.5
+PLATE_GAP    = 2.0
+TRACK_PITCH  = 0.6
 WIRE         = 0.3
 VIA          = 0.19
 CHANNEL_GAP  = 1.0
@@ -135,6 +136,7 @@ class Unit:
         self.pins = pins
         self.draw = draw
         self.kind = kind
+        self.gap = UNIT_GAP
         bbox = cell.dbbox()
         self.left, self.right = bbox.left, bbox.right
         self.bottom, self.top = bbox.bottom, bbox.top
@@ -205,6 +207,8 @@ def cap(side, top_net, bottom_net):
     unit = Unit(cell, [(middle, side + 2.2, top_net, "up m2"), (middle, -2.4, bottom_net, "down m2")],
                 draw, "cap")
     unit.top, unit.bottom = side + 3.2, -3.4
+    # wide plates need 0.6 um beside them
+    unit.gap = PLATE_GAP
     return unit
 
 
@@ -221,13 +225,13 @@ def interleave(groups):
 
 
 def row_length(units):
-    return sum(unit.right - unit.left + UNIT_GAP for unit in units)
+    return sum(unit.right - unit.left + unit.gap for unit in units)
 
 
 def wrap(units, dummy=None, length=ROW_LENGTH):
     rows, row, used = [], [], 0.0
     for unit in units:
-        width = unit.right - unit.left + UNIT_GAP
+        width = unit.right - unit.left + unit.gap
         if row and used + width > length:
             rows.append(row)
             row, used = [], 0.0
@@ -432,8 +436,8 @@ for index, (units, body, tie) in enumerate(ROWS):
     for unit in units:
         x -= unit.left
         positions.append(x)
-        x += unit.right + UNIT_GAP
-    length = x - UNIT_GAP
+        x += unit.right + unit.gap
+    length = x - units[-1].gap
     bottom = min(unit.bottom for unit in units)
     height = max(unit.top for unit in units)
     tie_box = None
