@@ -34,61 +34,103 @@ XQ2e     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
 XQ2f     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
 XQ2g     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
 XQ2h     nq2    nq2    vss    vss   npn13G2 Nx=1 selft=0
-XR1_1    nb     nr1_1  vss   rppd         w=1u     l=21u     b=0  $ R1 = 10 units of 5.50 kOhm, IP = dVBE / R1
-XR1_2    nr1_1  nr1_2  vss   rppd         w=1u     l=21u     b=0
-XR1_3    nr1_2  nr1_3  vss   rppd         w=1u     l=21u     b=0
-XR1_4    nr1_3  nr1_4  vss   rppd         w=1u     l=21u     b=0
-XR1_5    nr1_4  nr1_5  vss   rppd         w=1u     l=21u     b=0
-XR1_6    nr1_5  nr1_6  vss   rppd         w=1u     l=21u     b=0
-XR1_7    nr1_6  nr1_7  vss   rppd         w=1u     l=21u     b=0
-XR1_8    nr1_7  nr1_8  vss   rppd         w=1u     l=21u     b=0
-XR1_9    nr1_8  nr1_9  vss   rppd         w=1u     l=21u     b=0
-XR1_10   nr1_9  nq2    vss   rppd         w=1u     l=21u     b=0
+XR1_1    nb     nr1_1  vss   rppd         w=1u     l=10.5u   b=0  $ R1 = 21 units of 2.78 kOhm, IP = dVBE / R1
+XR1_2    nr1_1  nr1_2  vss   rppd         w=1u     l=10.5u   b=0
+XR1_3    nr1_2  nr1_3  vss   rppd         w=1u     l=10.5u   b=0
+XR1_4    nr1_3  nr1_4  vss   rppd         w=1u     l=10.5u   b=0
+XR1_5    nr1_4  nr1_5  vss   rppd         w=1u     l=10.5u   b=0
+XR1_6    nr1_5  nr1_6  vss   rppd         w=1u     l=10.5u   b=0
+XR1_7    nr1_6  nr1_7  vss   rppd         w=1u     l=10.5u   b=0
+XR1_8    nr1_7  nr1_8  vss   rppd         w=1u     l=10.5u   b=0
+XR1_9    nr1_8  nr1_9  vss   rppd         w=1u     l=10.5u   b=0
+XR1_10   nr1_9  nr1_10 vss   rppd         w=1u     l=10.5u   b=0
+XR1_11   nr1_10 nr1_11 vss   rppd         w=1u     l=10.5u   b=0
+XR1_12   nr1_11 nr1_12 vss   rppd         w=1u     l=10.5u   b=0
+XR1_13   nr1_12 nr1_13 vss   rppd         w=1u     l=10.5u   b=0
+XR1_14   nr1_13 nr1_14 vss   rppd         w=1u     l=10.5u   b=0
+XR1_15   nr1_14 nr1_15 vss   rppd         w=1u     l=10.5u   b=0
+XR1_16   nr1_15 nr1_16 vss   rppd         w=1u     l=10.5u   b=0
+XR1_17   nr1_16 nr1_17 vss   rppd         w=1u     l=10.5u   b=0
+XR1_18   nr1_17 nr1_18 vss   rppd         w=1u     l=10.5u   b=0
+XR1_19   nr1_18 nr1_19 vss   rppd         w=1u     l=10.5u   b=0
+XR1_20   nr1_19 nr1_20 vss   rppd         w=1u     l=10.5u   b=0
+XR1_21   nr1_20 nq2    vss   rppd         w=1u     l=10.5u   b=0
 
 * PTAT mirror
-* Wide devices are split into fingers of 10 um or less, because the lv models lose
-* their width scaling on wider single fingers.
-XM1      na     a1out  vreg   vreg  sg13_lv_pmos w=312u    l=6u     ng=78  as=106.08p ad=106.08p ps=624.68u pd=624.68u  $ 78 fingers of 4 um, 8 x IP into Q1
-XM2      nb     a1out  vreg   vreg  sg13_lv_pmos w=39u     l=6u     ng=78  as=13.26p ad=13.26p ps=78.68u pd=78.68u  $ 78 fingers of 0.5 um, one trim unit each
+* Every copy of IP uses the same 0.5 um finger. A ratio of wide to narrow fingers
+* moves with process and temperature through the narrow-width shift of the threshold,
+* and the trim turns that into tilt (16 ppm/C at ss_cold with 4 um fingers in M1).
+XM1      na     a1out  vreg   vreg  sg13_lv_pmos w=300u    l=6u     ng=600 as=102p ad=102p ps=600.68u pd=600.68u  $ 8 N fingers of 0.5 um, 8 x IP into Q1
+XM2      nb     a1out  vreg   vreg  sg13_lv_pmos w=37.5u   l=6u     ng=75  as=12.75p ad=12.75p ps=75.68u pd=75.68u  $ N = 75 fingers of 0.5 um, one trim unit each
 
 * CTAT current
 XM3      nc     a2out  vreg   vreg  sg13_lv_pmos w=80u     l=12u    ng=40  as=27.2p ad=27.2p ps=160.68u pd=160.68u  $ 960 um2, copies matched to 0.1%
-XR2_1    nc     nr2_1  vss   rppd         w=1u     l=21u     b=0  $ R2 = 29 units, IC = VBE1 / R2
-XR2_2    nr2_1  nr2_2  vss   rppd         w=1u     l=21u     b=0
-XR2_3    nr2_2  nr2_3  vss   rppd         w=1u     l=21u     b=0
-XR2_4    nr2_3  nr2_4  vss   rppd         w=1u     l=21u     b=0
-XR2_5    nr2_4  nr2_5  vss   rppd         w=1u     l=21u     b=0
-XR2_6    nr2_5  nr2_6  vss   rppd         w=1u     l=21u     b=0
-XR2_7    nr2_6  nr2_7  vss   rppd         w=1u     l=21u     b=0
-XR2_8    nr2_7  nr2_8  vss   rppd         w=1u     l=21u     b=0
-XR2_9    nr2_8  nr2_9  vss   rppd         w=1u     l=21u     b=0
-XR2_10   nr2_9  nr2_10 vss   rppd         w=1u     l=21u     b=0
-XR2_11   nr2_10 nr2_11 vss   rppd         w=1u     l=21u     b=0
-XR2_12   nr2_11 nr2_12 vss   rppd         w=1u     l=21u     b=0
-XR2_13   nr2_12 nr2_13 vss   rppd         w=1u     l=21u     b=0
-XR2_14   nr2_13 nr2_14 vss   rppd         w=1u     l=21u     b=0
-XR2_15   nr2_14 nr2_15 vss   rppd         w=1u     l=21u     b=0
-XR2_16   nr2_15 nr2_16 vss   rppd         w=1u     l=21u     b=0
-XR2_17   nr2_16 nr2_17 vss   rppd         w=1u     l=21u     b=0
-XR2_18   nr2_17 nr2_18 vss   rppd         w=1u     l=21u     b=0
-XR2_19   nr2_18 nr2_19 vss   rppd         w=1u     l=21u     b=0
-XR2_20   nr2_19 nr2_20 vss   rppd         w=1u     l=21u     b=0
-XR2_21   nr2_20 nr2_21 vss   rppd         w=1u     l=21u     b=0
-XR2_22   nr2_21 nr2_22 vss   rppd         w=1u     l=21u     b=0
-XR2_23   nr2_22 nr2_23 vss   rppd         w=1u     l=21u     b=0
-XR2_24   nr2_23 nr2_24 vss   rppd         w=1u     l=21u     b=0
-XR2_25   nr2_24 nr2_25 vss   rppd         w=1u     l=21u     b=0
-XR2_26   nr2_25 nr2_26 vss   rppd         w=1u     l=21u     b=0
-XR2_27   nr2_26 nr2_27 vss   rppd         w=1u     l=21u     b=0
-XR2_28   nr2_27 nr2_28 vss   rppd         w=1u     l=21u     b=0
-XR2_29   nr2_28 vss    vss   rppd         w=1u     l=21u     b=0
+XR2_1    nc     nr2_1  vss   rppd         w=1u     l=10.5u   b=0  $ R2 = 59 units, IC = VBE1 / R2
+XR2_2    nr2_1  nr2_2  vss   rppd         w=1u     l=10.5u   b=0
+XR2_3    nr2_2  nr2_3  vss   rppd         w=1u     l=10.5u   b=0
+XR2_4    nr2_3  nr2_4  vss   rppd         w=1u     l=10.5u   b=0
+XR2_5    nr2_4  nr2_5  vss   rppd         w=1u     l=10.5u   b=0
+XR2_6    nr2_5  nr2_6  vss   rppd         w=1u     l=10.5u   b=0
+XR2_7    nr2_6  nr2_7  vss   rppd         w=1u     l=10.5u   b=0
+XR2_8    nr2_7  nr2_8  vss   rppd         w=1u     l=10.5u   b=0
+XR2_9    nr2_8  nr2_9  vss   rppd         w=1u     l=10.5u   b=0
+XR2_10   nr2_9  nr2_10 vss   rppd         w=1u     l=10.5u   b=0
+XR2_11   nr2_10 nr2_11 vss   rppd         w=1u     l=10.5u   b=0
+XR2_12   nr2_11 nr2_12 vss   rppd         w=1u     l=10.5u   b=0
+XR2_13   nr2_12 nr2_13 vss   rppd         w=1u     l=10.5u   b=0
+XR2_14   nr2_13 nr2_14 vss   rppd         w=1u     l=10.5u   b=0
+XR2_15   nr2_14 nr2_15 vss   rppd         w=1u     l=10.5u   b=0
+XR2_16   nr2_15 nr2_16 vss   rppd         w=1u     l=10.5u   b=0
+XR2_17   nr2_16 nr2_17 vss   rppd         w=1u     l=10.5u   b=0
+XR2_18   nr2_17 nr2_18 vss   rppd         w=1u     l=10.5u   b=0
+XR2_19   nr2_18 nr2_19 vss   rppd         w=1u     l=10.5u   b=0
+XR2_20   nr2_19 nr2_20 vss   rppd         w=1u     l=10.5u   b=0
+XR2_21   nr2_20 nr2_21 vss   rppd         w=1u     l=10.5u   b=0
+XR2_22   nr2_21 nr2_22 vss   rppd         w=1u     l=10.5u   b=0
+XR2_23   nr2_22 nr2_23 vss   rppd         w=1u     l=10.5u   b=0
+XR2_24   nr2_23 nr2_24 vss   rppd         w=1u     l=10.5u   b=0
+XR2_25   nr2_24 nr2_25 vss   rppd         w=1u     l=10.5u   b=0
+XR2_26   nr2_25 nr2_26 vss   rppd         w=1u     l=10.5u   b=0
+XR2_27   nr2_26 nr2_27 vss   rppd         w=1u     l=10.5u   b=0
+XR2_28   nr2_27 nr2_28 vss   rppd         w=1u     l=10.5u   b=0
+XR2_29   nr2_28 nr2_29 vss   rppd         w=1u     l=10.5u   b=0
+XR2_30   nr2_29 nr2_30 vss   rppd         w=1u     l=10.5u   b=0
+XR2_31   nr2_30 nr2_31 vss   rppd         w=1u     l=10.5u   b=0
+XR2_32   nr2_31 nr2_32 vss   rppd         w=1u     l=10.5u   b=0
+XR2_33   nr2_32 nr2_33 vss   rppd         w=1u     l=10.5u   b=0
+XR2_34   nr2_33 nr2_34 vss   rppd         w=1u     l=10.5u   b=0
+XR2_35   nr2_34 nr2_35 vss   rppd         w=1u     l=10.5u   b=0
+XR2_36   nr2_35 nr2_36 vss   rppd         w=1u     l=10.5u   b=0
+XR2_37   nr2_36 nr2_37 vss   rppd         w=1u     l=10.5u   b=0
+XR2_38   nr2_37 nr2_38 vss   rppd         w=1u     l=10.5u   b=0
+XR2_39   nr2_38 nr2_39 vss   rppd         w=1u     l=10.5u   b=0
+XR2_40   nr2_39 nr2_40 vss   rppd         w=1u     l=10.5u   b=0
+XR2_41   nr2_40 nr2_41 vss   rppd         w=1u     l=10.5u   b=0
+XR2_42   nr2_41 nr2_42 vss   rppd         w=1u     l=10.5u   b=0
+XR2_43   nr2_42 nr2_43 vss   rppd         w=1u     l=10.5u   b=0
+XR2_44   nr2_43 nr2_44 vss   rppd         w=1u     l=10.5u   b=0
+XR2_45   nr2_44 nr2_45 vss   rppd         w=1u     l=10.5u   b=0
+XR2_46   nr2_45 nr2_46 vss   rppd         w=1u     l=10.5u   b=0
+XR2_47   nr2_46 nr2_47 vss   rppd         w=1u     l=10.5u   b=0
+XR2_48   nr2_47 nr2_48 vss   rppd         w=1u     l=10.5u   b=0
+XR2_49   nr2_48 nr2_49 vss   rppd         w=1u     l=10.5u   b=0
+XR2_50   nr2_49 nr2_50 vss   rppd         w=1u     l=10.5u   b=0
+XR2_51   nr2_50 nr2_51 vss   rppd         w=1u     l=10.5u   b=0
+XR2_52   nr2_51 nr2_52 vss   rppd         w=1u     l=10.5u   b=0
+XR2_53   nr2_52 nr2_53 vss   rppd         w=1u     l=10.5u   b=0
+XR2_54   nr2_53 nr2_54 vss   rppd         w=1u     l=10.5u   b=0
+XR2_55   nr2_54 nr2_55 vss   rppd         w=1u     l=10.5u   b=0
+XR2_56   nr2_55 nr2_56 vss   rppd         w=1u     l=10.5u   b=0
+XR2_57   nr2_56 nr2_57 vss   rppd         w=1u     l=10.5u   b=0
+XR2_58   nr2_57 nr2_58 vss   rppd         w=1u     l=10.5u   b=0
+XR2_59   nr2_58 vss    vss   rppd         w=1u     l=10.5u   b=0
 
 *-------------------------------------------------------------------------------
 * Output and trim DAC
 *-------------------------------------------------------------------------------
 
 * fixed output copies
-XM4      nout   a1out  vreg   vreg  sg13_lv_pmos w=31u     l=6u     ng=62  as=10.54p ad=10.54p ps=62.68u pd=62.68u  $ 62 units, (N - 16)/N of IP with N = 78
+XM4      nout   a1out  vreg   vreg  sg13_lv_pmos w=29.5u   l=6u     ng=59  as=10.03p ad=10.03p ps=59.68u pd=59.68u  $ 59 units, (N - 16)/N of IP
 XM5      nout   a2out  vreg   vreg  sg13_lv_pmos w=80u     l=12u    ng=40  as=27.2p ad=27.2p ps=160.68u pd=160.68u
 
 * switched PTAT units
@@ -134,49 +176,69 @@ XMcp4    bit4   bitn4  vreg   vreg  sg13_lv_pmos w=0.5u    l=0.5u   ng=1   as=0.
 XMcn4    bit4   bitn4  vss    vss   sg13_lv_nmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * open-pin pulls to code 16
-* Weak enough that a driven pin through 1 kOhm moves by well under a millivolt.
+* The trim4 pull-up is an NMOS follower. A PMOS drain or a resistor on the pin would
+* feed vreg from a pin that is driven before the supply is up.
 XMpd0    trim0  vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd1    trim1  vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd2    trim2  vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd3    trim3  vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpu4    trim4  vss    vreg   vreg  sg13_lv_pmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpu4    vreg   vreg   trim4  vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ open pin rests one threshold below vreg, read high
 
 * output divider
-XR3_1    nout   nr3_1  vss   rppd         w=1u     l=21u     b=0  $ R3 = 19 units
-XR3_2    nr3_1  nr3_2  vss   rppd         w=1u     l=21u     b=0
-XR3_3    nr3_2  nr3_3  vss   rppd         w=1u     l=21u     b=0
-XR3_4    nr3_3  nr3_4  vss   rppd         w=1u     l=21u     b=0
-XR3_5    nr3_4  nr3_5  vss   rppd         w=1u     l=21u     b=0
-XR3_6    nr3_5  nr3_6  vss   rppd         w=1u     l=21u     b=0
-XR3_7    nr3_6  nr3_7  vss   rppd         w=1u     l=21u     b=0
-XR3_8    nr3_7  nr3_8  vss   rppd         w=1u     l=21u     b=0
-XR3_9    nr3_8  nr3_9  vss   rppd         w=1u     l=21u     b=0
-XR3_10   nr3_9  nr3_10 vss   rppd         w=1u     l=21u     b=0
-XR3_11   nr3_10 nr3_11 vss   rppd         w=1u     l=21u     b=0
-XR3_12   nr3_11 nr3_12 vss   rppd         w=1u     l=21u     b=0
-XR3_13   nr3_12 nr3_13 vss   rppd         w=1u     l=21u     b=0
-XR3_14   nr3_13 nr3_14 vss   rppd         w=1u     l=21u     b=0
-XR3_15   nr3_14 nr3_15 vss   rppd         w=1u     l=21u     b=0
-XR3_16   nr3_15 nr3_16 vss   rppd         w=1u     l=21u     b=0
-XR3_17   nr3_16 nr3_17 vss   rppd         w=1u     l=21u     b=0
-XR3_18   nr3_17 nr3_18 vss   rppd         w=1u     l=21u     b=0
-XR3_19   nr3_18 ntap   vss   rppd         w=1u     l=21u     b=0
-XR4_1    ntap   vss    vss   rppd         w=1u     l=21u     b=0  $ R4 = 5 R3 units in parallel, 1.10 kOhm; PWL current enters here
-XR4_2    ntap   vss    vss   rppd         w=1u     l=21u     b=0
-XR4_3    ntap   vss    vss   rppd         w=1u     l=21u     b=0
-XR4_4    ntap   vss    vss   rppd         w=1u     l=21u     b=0
-XR4_5    ntap   vss    vss   rppd         w=1u     l=21u     b=0
+XR3_1    nout   nr3_1  vss   rppd         w=1u     l=10.5u   b=0  $ R3 = 39 units, VREF = 0.700 V at code 16
+XR3_2    nr3_1  nr3_2  vss   rppd         w=1u     l=10.5u   b=0
+XR3_3    nr3_2  nr3_3  vss   rppd         w=1u     l=10.5u   b=0
+XR3_4    nr3_3  nr3_4  vss   rppd         w=1u     l=10.5u   b=0
+XR3_5    nr3_4  nr3_5  vss   rppd         w=1u     l=10.5u   b=0
+XR3_6    nr3_5  nr3_6  vss   rppd         w=1u     l=10.5u   b=0
+XR3_7    nr3_6  nr3_7  vss   rppd         w=1u     l=10.5u   b=0
+XR3_8    nr3_7  nr3_8  vss   rppd         w=1u     l=10.5u   b=0
+XR3_9    nr3_8  nr3_9  vss   rppd         w=1u     l=10.5u   b=0
+XR3_10   nr3_9  nr3_10 vss   rppd         w=1u     l=10.5u   b=0
+XR3_11   nr3_10 nr3_11 vss   rppd         w=1u     l=10.5u   b=0
+XR3_12   nr3_11 nr3_12 vss   rppd         w=1u     l=10.5u   b=0
+XR3_13   nr3_12 nr3_13 vss   rppd         w=1u     l=10.5u   b=0
+XR3_14   nr3_13 nr3_14 vss   rppd         w=1u     l=10.5u   b=0
+XR3_15   nr3_14 nr3_15 vss   rppd         w=1u     l=10.5u   b=0
+XR3_16   nr3_15 nr3_16 vss   rppd         w=1u     l=10.5u   b=0
+XR3_17   nr3_16 nr3_17 vss   rppd         w=1u     l=10.5u   b=0
+XR3_18   nr3_17 nr3_18 vss   rppd         w=1u     l=10.5u   b=0
+XR3_19   nr3_18 nr3_19 vss   rppd         w=1u     l=10.5u   b=0
+XR3_20   nr3_19 nr3_20 vss   rppd         w=1u     l=10.5u   b=0
+XR3_21   nr3_20 nr3_21 vss   rppd         w=1u     l=10.5u   b=0
+XR3_22   nr3_21 nr3_22 vss   rppd         w=1u     l=10.5u   b=0
+XR3_23   nr3_22 nr3_23 vss   rppd         w=1u     l=10.5u   b=0
+XR3_24   nr3_23 nr3_24 vss   rppd         w=1u     l=10.5u   b=0
+XR3_25   nr3_24 nr3_25 vss   rppd         w=1u     l=10.5u   b=0
+XR3_26   nr3_25 nr3_26 vss   rppd         w=1u     l=10.5u   b=0
+XR3_27   nr3_26 nr3_27 vss   rppd         w=1u     l=10.5u   b=0
+XR3_28   nr3_27 nr3_28 vss   rppd         w=1u     l=10.5u   b=0
+XR3_29   nr3_28 nr3_29 vss   rppd         w=1u     l=10.5u   b=0
+XR3_30   nr3_29 nr3_30 vss   rppd         w=1u     l=10.5u   b=0
+XR3_31   nr3_30 nr3_31 vss   rppd         w=1u     l=10.5u   b=0
+XR3_32   nr3_31 nr3_32 vss   rppd         w=1u     l=10.5u   b=0
+XR3_33   nr3_32 nr3_33 vss   rppd         w=1u     l=10.5u   b=0
+XR3_34   nr3_33 nr3_34 vss   rppd         w=1u     l=10.5u   b=0
+XR3_35   nr3_34 nr3_35 vss   rppd         w=1u     l=10.5u   b=0
+XR3_36   nr3_35 nr3_36 vss   rppd         w=1u     l=10.5u   b=0
+XR3_37   nr3_36 nr3_37 vss   rppd         w=1u     l=10.5u   b=0
+XR3_38   nr3_37 nr3_38 vss   rppd         w=1u     l=10.5u   b=0
+XR3_39   nr3_38 ntap   vss   rppd         w=1u     l=10.5u   b=0
+XR4_1    ntap   vss    vss   rppd         w=1u     l=10.5u   b=0  $ R4 = 4 R3 units in parallel, 0.70 kOhm; PWL current enters here
+XR4_2    ntap   vss    vss   rppd         w=1u     l=10.5u   b=0
+XR4_3    ntap   vss    vss   rppd         w=1u     l=10.5u   b=0
+XR4_4    ntap   vss    vss   rppd         w=1u     l=10.5u   b=0
 
 *-------------------------------------------------------------------------------
 * PWL branch
 *-------------------------------------------------------------------------------
 
 * M7c sits on the M7 diode and biases M8c, so M8's drain follows M7's drain at every corner.
-XM6      n7c    a1out  vreg   vreg  sg13_lv_pmos w=19.5u   l=6u     ng=39  as=6.63p ad=6.63p ps=39.68u pd=39.68u  $ IP/2
+XM6      n7c    a1out  vreg   vreg  sg13_lv_pmos w=19u     l=6u     ng=38  as=6.46p ad=6.46p ps=38.68u pd=38.68u  $ 38/75 of IP
 XM7c     n7c    n7c    n7     vss   sg13_lv_nmos w=2u      l=2u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM7      n7     n7     vss    vss   sg13_lv_nmos w=23u     l=8u     ng=23  as=7.82p ad=7.82p ps=46.68u pd=46.68u
 XM8c     npwl   n7c    n8     vss   sg13_lv_nmos w=4u      l=2u     ng=1   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ same current density as M7c
-XM8      n8     n7     vss    vss   sg13_lv_nmos w=49u     l=8u     ng=49  as=16.66p ad=16.66p ps=98.68u pd=98.68u  $ alpha = 49/23, alpha IP = IC near 40 C
+XM8      n8     n7     vss    vss   sg13_lv_nmos w=50u     l=8u     ng=50  as=17p ad=17p ps=100.68u pd=100.68u  $ alpha = 50/23, alpha IP = IC near 40 C
 XM9      npwl   a2out  vreg   vreg  sg13_lv_pmos w=40u     l=12u    ng=20  as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ IC/2
 XM10     npwl   npwl   vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM11     ntap   npwl   vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -187,7 +249,7 @@ XM11     ntap   npwl   vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.
 
 * Ms3 is a PMOS so that, once nsense is up, its gate sits above its source and it
 * leaks nothing into a1out.
-XMs1     nsense a1out  vreg   vreg  sg13_lv_pmos w=10u     l=6u     ng=20  as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ IP/4, three times the sink at -40 C
+XMs1     nsense a1out  vreg   vreg  sg13_lv_pmos w=9.5u    l=6u     ng=19  as=3.23p ad=3.23p ps=19.68u pd=19.68u  $ IP/4, three times the sink at -40 C
 XMs2     nsense iota   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs3     vss    nsense a1out  a1out sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pulls a1out down while the core is off
 
@@ -217,9 +279,8 @@ XC5b     vref   vss    cap_cmim     w=57.7u l=57.7u
 * A2 compensation
 * C2 spans M3 from gate to drain. The pole splitting moves the nc pole (R2 against
 * the A2 input) above the loop crossing. It grows with the CTAT copies on a2out.
-XC2a     a2out  nc     cap_cmim     w=63.2u l=63.2u  $ C2 = 3 x 6 pF
+XC2a     a2out  nc     cap_cmim     w=63.2u l=63.2u  $ C2 = 2 x 6 pF
 XC2b     a2out  nc     cap_cmim     w=63.2u l=63.2u
-XC2c     a2out  nc     cap_cmim     w=63.2u l=63.2u
 
 * wire loads
 XCwna    na     vss    cparasitic c=10f

@@ -30,14 +30,14 @@ PORTS = ["vreg", "vss", "iota", "trim0", "trim1", "trim2", "trim3", "trim4", "vr
 # Device sizes, um (finger width, length, fingers), as in the schematic
 # ------------------------------------------------------------------------------
 PTAT_L      = 6.0
-M1_FINGER   = 4.0
-M1_FINGERS  = 78
+M1_FINGER   = 0.5
+M1_FINGERS  = 600
 UNIT_FINGER = 0.5
-M2_FINGERS  = 78
-M4_FINGERS  = 62
+M2_FINGERS  = 75
+M4_FINGERS  = 59
 DAC_FINGERS = [1, 2, 4, 8, 16]
-M6_FINGERS  = 39
-MS1_FINGERS = 20
+M6_FINGERS  = 38
+MS1_FINGERS = 19
 
 CTAT_L      = 12.0
 CTAT_FINGER = 2.0
@@ -48,14 +48,14 @@ M9_FINGERS  = 20
 PWL_L       = 8.0
 PWL_FINGER  = 1.0
 M7_FINGERS  = 23
-M8_FINGERS  = 49
+M8_FINGERS  = 50
 
 R_WIDTH     = 1.0
-R_LENGTH    = 21.0
-R1_UNITS    = 10
-R2_UNITS    = 29
-R3_UNITS    = 19
-R4_UNITS    = 5
+R_LENGTH    = 10.5
+R1_UNITS    = 21
+R2_UNITS    = 59
+R3_UNITS    = 39
+R4_UNITS    = 4
 R5_WIDTH    = 0.5
 R5_LENGTH   = 60.5
 R5_UNITS    = 16
@@ -63,7 +63,7 @@ R5_UNITS    = 16
 C5_SIDE     = 57.7
 C5_UNITS    = 2
 C2_SIDE     = 63.2
-C2_UNITS    = 3
+C2_UNITS    = 2
 
 Q2_UNITS    = 8
 
@@ -82,7 +82,7 @@ SWITCH      = (1.0, 0.5)
 # ------------------------------------------------------------------------------
 # Drawing rules, um
 # ------------------------------------------------------------------------------
-ROW_LENGTH   = 320.0
+ROW_LENGTH   = 360.0
 UNIT_FINGERS = 2
 UNIT_GAP     = 0.5
 PLATE_GAP    = 2.0
@@ -371,6 +371,7 @@ bias_row = [nmos(*TAIL, 1, ["vss", "vss"], "vss"),
 
 long_nmos = [nmos(*PULL, 1, ["vss", "nsense"], "iota")]
 long_nmos += [nmos(*PULL, 1, ["vss", f"trim{bit}"], "vreg") for bit in range(4)]
+long_nmos.append(nmos(*PULL, 1, ["trim4", "vreg"], "vreg"))
 
 logic_nmos, logic_pmos, switches = [], [], []
 for bit in range(5):
@@ -384,7 +385,6 @@ for bit in range(5):
 misc_pmos = logic_pmos + switches + [
     pmos(*M10, 1, ["vreg", "npwl"], "npwl"),
     pmos(*M10, 1, ["vreg", "ntap"], "npwl"),
-    pmos(*PULL, 1, ["vreg", "trim4"], "vss"),
 ]
 
 # Ms3 has its body on a1out, so it sits in a well of its own.
