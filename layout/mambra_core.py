@@ -131,11 +131,10 @@ def pcell(name, params):
 # row, "down" to the channel below it. Every pin sits on Metal1 and gets a
 # Via1, except those marked "m2" that already are on Metal2.
 class Unit:
-    def __init__(self, cell, pins, draw=None, kind=""):
+    def __init__(self, cell, pins, draw=None):
         self.cell = cell
         self.pins = pins
         self.draw = draw
-        self.kind = kind
         self.gap = UNIT_GAP
         bbox = cell.dbbox()
         self.left, self.right = bbox.left, bbox.right
@@ -162,7 +161,7 @@ def mos(model, finger, length, fingers, nets, gate):
         box("GatPoly", x + 0.34, y - 0.62, x + 0.34 + fingers * pitch - 0.38, y - 0.12)
         square("Cont", x + gate_x, y - 0.37, 0.16)
         square("Metal1", x + gate_x, y - 0.37, 0.36)
-    unit = Unit(cell, pins, draw, "mos")
+    unit = Unit(cell, pins, draw)
     unit.bottom = min(unit.bottom, -0.7)
     return unit
 
@@ -178,7 +177,7 @@ def nmos(finger, length, fingers, nets, gate):
 def resistor(width, length, top_net, bottom_net):
     cell = pcell("rppd", {"w": um(width), "l": um(length), "b": 0, "ps": "0.18u"})
     return Unit(cell, [(width / 2, length + 0.28, top_net, "up"),
-                       (width / 2, -0.28, bottom_net, "down")], kind="res")
+                       (width / 2, -0.28, bottom_net, "down")])
 
 
 def npn(net):
@@ -190,7 +189,7 @@ def npn(net):
         box("Metal1", x + 0.9, y + 1.01, x + 1.6, y + 1.25)
         box("Metal1", x + 0.9, y - 1.26, x + 1.6, y - 1.02)
         box("Metal1", x + 1.3, y - 1.26, x + 1.6, y + 1.25)
-    return Unit(cell, [(-0.5, 1.13, net, "up"), (0.0, 0.0, "vss", "emitter")], draw, "npn")
+    return Unit(cell, [(-0.5, 1.13, net, "up"), (0.0, 0.0, "vss", "emitter")], draw)
 
 
 def cap(side, top_net, bottom_net):
@@ -204,8 +203,7 @@ def cap(side, top_net, bottom_net):
         top.insert(db.DCellInstArray(top_stack.cell_index(), db.DTrans(x + middle, y + side + 2.2)))
         box("Metal5", x + middle - 1.0, y - 0.5, x + middle + 1.0, y - 3.0)
         top.insert(db.DCellInstArray(bottom_stack.cell_index(), db.DTrans(x + middle, y - 2.4)))
-    unit = Unit(cell, [(middle, side + 2.2, top_net, "up m2"), (middle, -2.4, bottom_net, "down m2")],
-                draw, "cap")
+    unit = Unit(cell, [(middle, side + 2.2, top_net, "up m2"), (middle, -2.4, bottom_net, "down m2")], draw)
     unit.top, unit.bottom = side + 3.2, -3.4
     # wide plates need 0.6 um beside them
     unit.gap = PLATE_GAP
@@ -390,7 +388,7 @@ misc_pmos = logic_pmos + switches + [
 # Ms3 has its body on a1out, so it sits in a well of its own.
 startup_row = [pmos(*SWITCH, 1, ["a1out", "vss"], "nsense")]
 
-# Q1 in the centre of a 3 by 3 array, the Q2 devices around it
+# Q1 in the centre of a 3 by 3 array, so the schematic must keep eight Q2 devices
 assert Q2_UNITS == 8
 npn_rows = []
 for row in range(3):
@@ -430,7 +428,7 @@ ROWS.append((startup_row, "pmos", "a1out"))
 # also gets a Metal2 trunk at the left, which each of its tracks reaches.
 placed = []
 channels = []
-for index, (units, body, tie) in enumerate(ROWS):
+for units, body, tie in ROWS:
     x = 0.0
     positions = []
     for unit in units:
