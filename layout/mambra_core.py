@@ -87,6 +87,7 @@ UNIT_FINGERS = 2
 UNIT_GAP     = 0.5
 PLATE_GAP    = 2.0
 TRACK_PITCH  = 0.6
+TRUNK_PITCH  = 0.6
 WIRE         = 0.3
 VIA          = 0.19
 CHANNEL_GAP  = 1.0
@@ -461,11 +462,18 @@ for down, up in channels:
     for net in set(down) | set(up):
         seen[net] += 1
 npn_present = any(row["body"] == "npn" for row in placed)
-globals_ = sorted(net for net, count in seen.items() if count > 1 or net in PORTS)
-if npn_present and "vss" not in globals_:
-    globals_.append("vss")
-trunk_x = {net: i * TRACK_PITCH for i, net in enumerate(globals_)}
-origin_x = len(globals_) * TRACK_PITCH + TRUNK_MARGIN
+globals_ = {net for net, count in seen.items() if count > 1 or net in PORTS}
+if npn_present:
+    globals_.add("vss")
+
+# Tracks follow the trunk order in every channel. Node B takes the first
+# track, next to the devices, with vreg beside it, because it runs through
+# every row of the PTAT array and its coupling to node A and to n7c came to
+# several hundred fF when the nets were in name order.
+SHIELDED = ["nb", "vreg", "na", "vss", "nc", "a1out", "iota", "a2out"]
+globals_ = [net for net in SHIELDED if net in globals_] + sorted(globals_ - set(SHIELDED))
+trunk_x = {net: i * TRUNK_PITCH for i, net in enumerate(globals_)}
+origin_x = len(globals_) * TRUNK_PITCH + TRUNK_MARGIN
 
 
 def assign_tracks(nets):
