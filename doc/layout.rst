@@ -53,6 +53,12 @@ these trunks (Metal2 text). Tracks within a channel are assigned left to
 right, so that nets whose spans do not overlap share a track. The npn
 emitters are joined on a Metal3 line through each npn row.
 
+The tracks of a channel follow the order of the trunks. Node B takes the
+first track, next to the devices, with vreg beside it, and node A comes after
+vreg. Both nodes run through every row of the PTAT array, and in name order
+their tracks lay side by side with about 0.8 pF between them. In this order
+node B couples mainly to vreg, and the two nodes share less than 30 fF.
+
 3 Substrate and well ties
 =========================
 
@@ -66,7 +72,9 @@ ties.
 ========
 
 The results of ``signoff run signoff/mambra_core.toml`` and ``make rules`` on
-the drawn core are listed in the next table.
+the drawn core are listed in the next table. The core alone is simulated from
+a 1.25 V rail with 2 uA into iota and the trim pins at code 16 (testbench
+core_alone).
 
 ==========================  ===================================================
 Check                       Result
@@ -76,6 +84,10 @@ LVS (Magic and netgen)      matches once the schematic's wire loads are removed
 LU.b, wide-metal spacing    no violations
 Planted fault               npn rows without tie strips, caught by the rule
                             script only
+VREF of the core alone      0.6973 V (tt), 0.7007 V (ss_cold), 0.6922 V
+                            (ff_hot), limits 0.680 to 0.720 V
+Size                        421.4 um by 571.6 um
+Wiring capacitance          12.5 pF over all nets, extracted by Magic
 ==========================  ===================================================
 
 The LVS check stays open while the schematic of the core holds its
