@@ -548,7 +548,6 @@ for row, (down, up) in zip(placed, channels):
                 square("Via2", x0 + ux + px, row_y + py, VIA)
 
     if row["body"] == "npn":
-        first = x0 + row["positions"][0]
         last = x0 + row["positions"][-1]
         box("Metal3", trunk_x["vss"] - 0.15, row_y - WIRE / 2, last + 0.15, row_y + WIRE / 2)
         square("Via2", trunk_x["vss"], row_y, VIA)
