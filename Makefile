@@ -6,15 +6,20 @@ BENCH   ?= startup
 CORNER  ?= tt
 PYTHON  ?= python3
 RECORDS := doc/records
+GDS     := build/layout/mambra_core.gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all help deps check test signoff sim pending rules npn-pair ramp-1us crossings clean
+.PHONY: all help deps check test layout layout-png signoff sim pending rules npn-pair ramp-1us crossings clean
 
 all: check
 
 help:
-	@echo "make check          pytest, pending list, then signoff run on each configuration"
+	@echo "make check          pytest, core layout and own rules, pending list, signoff run"
 	@echo "make sim BENCH=startup CORNER=tt   one bench at one corner"
 	@echo "make test           pytest alone"
+	@echo "make layout         draw the core, build/layout/mambra_core.gds"
+	@echo "make layout-png     picture of the core layout for the documents"
 	@echo "make rules          own LU.b and wide-metal measurement on the core GDS"
 	@echo "make npn-pair       npn pair against temperature at three corners (record)"
 	@echo "make ramp-1us       1 us supply ramp at ss_cold and ff_hot (record)"
@@ -27,7 +32,7 @@ deps:
 	  $(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 # whole check, as CI runs it; the sign-off verdict is the last line
-check: deps test pending signoff
+check: deps test layout rules pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -43,9 +48,17 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# core layout from the kit PCells; the PCell import writes module copies to TMPDIR
+layout:
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON) layout/mambra_core.py $(GDS)
+
+layout-png: layout
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/plot.py -rd gds=$(GDS) -rd png=doc/mambra_core_layout.png
+
 # project measurement of LU.b and wide-metal spacing on the core
 rules:
-	$(PYTHON) layout/rules.py build/layout/mambra_core.gds
+	$(PYTHON) layout/rules.py $(GDS)
 
 # one bench at one corner while designing
 sim:
