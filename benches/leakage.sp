@@ -1,6 +1,6 @@
 Mambra core start-up device leakage into the A1 output
 *-------------------------------------------------------------------------------
-* leakage.sp  current of XMs3 into a1out once the core runs
+* leakage.sp  current of the start-up device into a1out, running
 *-------------------------------------------------------------------------------
 .include design/mambra.spice
 
@@ -23,6 +23,14 @@ rtrim4 pin4 trim4 1k
 
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra
 
+* copy of XMs3 at its running voltages
+* The core may be the extracted netlist, whose devices are renumbered, so the
+* start-up device is measured as a copy of its size at the voltages of its nets.
+esource s_drive 0 xdut.xcore.a1out 0 1
+egate   g_copy  0 xdut.xcore.nsense 0 1
+vmeter  s_drive s_copy 0
+xcopy   0 g_copy s_copy s_copy sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 .option method=gear reltol=1e-4
 
 .control
@@ -31,9 +39,7 @@ let started = v(vref)
 
 * XMs3 has its source and body on a1out: channel, gate and drain junction currents
 * all leave through those two terminals. Its n-well diode is not in the model.
-let leak = @n.xdut.xcore.xms3.nsg13_lv_pmos[ise] + @n.xdut.xcore.xms3.nsg13_lv_pmos[ibe]
-let leak_na = abs(leak) * 1e9
-let junction_na = abs(@n.xdut.xcore.xms3.nsg13_lv_pmos[ijd]) * 1e9
+let leak_na = abs(i(vmeter)) * 1e9
 
 * A core that has not started leaks nothing, so report an impossible figure.
 if started < 0.5
@@ -41,6 +47,5 @@ if started < 0.5
 end
 
 echo "leak_na = $&leak_na"
-echo "junction_na = $&junction_na"
 .endc
 .end

@@ -282,12 +282,4 @@ XC5b     vref   vss    cap_cmim     w=57.7u l=57.7u
 XC2a     a2out  nc     cap_cmim     w=63.2u l=63.2u  $ C2 = 2 x 6 pF
 XC2b     a2out  nc     cap_cmim     w=63.2u l=63.2u
 
-* wire loads
-XCwna    na     vss    cparasitic c=10f
-XCwnb    nb     vss    cparasitic c=10f
-XCwnc    nc     vss    cparasitic c=10f
-XCwnout  nout   vss    cparasitic c=20f
-XCwa1out a1out  vss    cparasitic c=20f
-XCwa2out a2out  vss    cparasitic c=20f
-XCwvref  vref   vss    cparasitic c=10f
 .ends mambra_core

@@ -11,10 +11,12 @@ Mambra design notes
 ===============================
 
 The core ratios were computed from a simulation of the npn13G2 pair rather
-than from the model card. The npn_pair bench biases one device (Q1) and eight
-parallel devices (Q2) at 2 uA each from ideal sources and sweeps the
-temperature from -40 to 125 C. The slopes are the chords from -40 to 125 C. Its
-output at the three corners is kept in ``doc/records/npn_pair.txt``, made by
+than from the model card. Q1 runs at eight times the current of the Q2 group,
+so that dVBE = VT ln 64 and the share of the npn emitter-area spread in VREF
+is about half of a 1:1 bias. The npn_pair bench biases Q1 at 16 uA and the
+eight Q2 devices at 2 uA from ideal sources and sweeps the temperature from
+-40 to 125 C. The slopes are the chords from -40 to 125 C. Its output at the
+three corners is kept in ``doc/records/npn_pair.txt``, made by
 ``make npn-pair`` (configuration signoff/mambra.toml, bench npn_pair).
 
 The results of that run are listed in the next table.
@@ -22,60 +24,61 @@ The results of that run are listed in the next table.
 ========================  ==========  ==========  ==========
 Figure                    tt          ss_cold     ff_hot
 ========================  ==========  ==========  ==========
-VBE1 at 27 C (V)          0.68372     0.69167     0.67760
-VBE1 at -40 C (V)         0.77103     0.77716     0.76632
-VBE1 at 125 C (V)         0.54685     0.55755     0.53863
-dVBE at 27 C (mV)         55.089      55.106      55.073
-VBE1 slope (mV/K)         -1.3586     -1.3309     -1.3800
-dVBE slope (mV/K)         0.19364     0.19363     0.19364
+VBE1 at 27 C (V)          0.73933     0.74740     0.73311
+VBE1 at -40 C (V)         0.81388     0.82013     0.80905
+VBE1 at 125 C (V)         0.62164     0.63244     0.61332
+dVBE at 27 C (mV)         110.68      110.81      110.55
+VBE1 slope (mV/K)         -1.1651     -1.1375     -1.1863
+dVBE slope (mV/K)         0.38714     0.38703     0.38728
 ========================  ==========  ==========  ==========
 
-The VBE slope is close to the card value without the TNF term (-1.36 mV/K),
-and dVBE is 55.1 mV instead of the 54.7 mV of a hand estimate. The resistor
-temperature coefficient (170 ppm/K on rppd) is common to R1, R2 and R3 + R4,
-so it cancels in VREF to first order.
+dVBE is 3 mV above VT ln 64, from the series resistance of Q1 at 16 uA. The
+resistor temperature coefficient (170 ppm/K on rppd) is common to R1, R2 and
+R3 + R4, so it cancels in VREF to first order.
 
 1.1 Resistor and mirror ratios
 ------------------------------
 
-The balance of the PTAT and CTAT slopes in VREF needs
-
-  R2 / R1 = -(dVBE1/dT) / (d dVBE/dT) = 1.3586 / 0.19364 = 7.02
-
-before the PWL current lifts the hot end. Because the PWL current already adds
-a PTAT-like term above the breakpoint, the ratio was set below that value and
-then adjusted on the whole circuit (design failures, section 2.1). The values
-in the schematic are listed in the next table. The resistors are rppd units of
-0.5 um width at 260 Ohm/sq (typical).
+VREF is (R3 + R4)/R1 dVBE plus (R3 + R4)/R2 VBE1, so only the unit counts of
+the resistors set it. From the whole circuit at tt the PTAT share grows by
+3.53e-3 of itself per kelvin and the CTAT share falls by 1.62e-3 of itself,
+so a flat VREF of 0.700 V needs a PTAT share of about 0.21 to 0.22 V. The counts were
+first set from the npn run and then corrected from two trim runs at tt (design
+failures, 2.4). Every resistor is built from one rppd unit of 1/10.5 um,
+2.78 kOhm with the heads of the kit's model. The values in the schematic are
+listed in the next table.
 
 ===============  ===================================  ==============================
 Quantity         Value                                Reason
 ===============  ===================================  ==============================
-R1               4 units of 13.2 um, 27.5 kOhm        IP = dVBE / R1 = 2.0 uA
-R2               27 units of 12.9 um, 181 kOhm        R2 / R1 = 6.60, IC = 3.8 uA
-R3               10 units of 23.33 um, 121 kOhm       VREF = 0.700 V at code 16
-R4               1.4 um, 0.73 kOhm                    PWL lift at 125 C
-M1, M2           92 fingers of 0.5 / 6 um             one finger is one trim unit
-M4               76 fingers                           fixed copy (N - 16) / N of IP
-DAC units        1, 2, 4, 8, 16 fingers               step IP / N, N = 92
-M6 : M1          46 : 92                              IP / 2 into M7
-M8 : M7          43 : 23                              alpha = 1.87
-M9 : M3          10 : 20 fingers of 2 um              IC / 2 into the PWL node
+R1               21 units in series, 58.5 kOhm        IP = dVBE / R1 = 1.89 uA
+R2               59 units, 164 kOhm                   IC = VBE1 / R2 = 4.5 uA
+R3               39 units, 108.6 kOhm                 VREF = 0.700 V at code 16
+R4               4 units in parallel, 0.70 kOhm       PWL lift above the breakpoint
+M2               75 fingers of 0.5 / 6 um             one finger is one trim unit
+M1               600 fingers of 0.5 / 6 um            8 IP into Q1, same finger as M2
+M4               59 fingers                           fixed copy (N - 16) / N of IP
+DAC units        1, 2, 4, 8, 16 fingers               step IP / N, N = 75
+M6 : M2          38 : 75                              about IP / 2 into M7
+M8 : M7          50 : 23                              alpha, breakpoint near 40 C
+M3, M5           40 fingers of 2 / 12 um              CTAT copies, 960 um2 each
+M9 : M3          20 : 40                              IC / 2 into the PWL node
 ===============  ===================================  ==============================
 
-The PTAT share of VREF is (R3 + R4) IP, about 0.245 V, so the unit N = 92
-gives a step of about 2.66 mV. The dac bench measures 2.60 to 2.62 mV steps
-and a span of 80.7 to 81.1 mV over the three corners.
+The PTAT share of VREF is (R3 + R4) IP, about 0.207 V at code 16, so the unit
+N = 75 gives a step of 2.73 mV at tt (dac bench) and a range of -43.7 to
++41.0 mV around code 16.
 
 1.2 PWL breakpoint
 ------------------
 
-The PWL branch compares alpha IP / 2 from M8 with IC / 2 from M9. With the
-ratios above, IC / IP is 1.88 at 27 C and falls by about 0.5% per kelvin, so
-the two currents cross near 39 C. The breakpoint moves by about 4.5 C for 1%
-of alpha. The trim bench prints the temperature at which the injected current
-passes 10 nA as t_break_c: 38.9 C at tt, 45.4 C at ss_cold and 33.2 C at
-ff_hot, with a sigma of about 7.5 C over the mismatch samples.
+The PWL branch compares alpha IP from M8 with IC / 2 from M9, with M6 feeding
+38/75 of IP into the M7 diode. M7c, a diode stacked on M7, biases the cascode
+M8c, so M8's drain follows M7's drain at every corner. IC / IP falls by about
+0.5% per kelvin, so the breakpoint moves by about 2 C per 1% of alpha. The
+trim bench prints the temperature at which the injected current passes 10 nA
+as t_break_c: 37.9 C at tt, 41.2 C at ss_cold and 36.2 C at ff_hot, with a
+sigma of about 4.5 C over the mismatch samples.
 
 2 Bias and pre-regulator
 ========================
@@ -98,5 +101,7 @@ the pre-regulator starts behind the filtered reference once released.
 ================
 
 The startup bench takes the supply current from the end of its transient. At
-tt it is 38.7 uA, against the 40 uA target and the specification's 90 uA.
-It is 31.3 uA at ss_cold and 52.4 uA at ff_hot.
+tt it is 53.5 uA, against the 55 uA of the revised plan and the
+specification's 90 uA. Q1's branch at eight times IP accounts for most of
+the rise from the first circuit's 38.7 uA.
+It is 42.1 uA at ss_cold and 73.3 uA at ff_hot.

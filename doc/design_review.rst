@@ -205,8 +205,233 @@ in the next table.
      - Run by the core_loop bench at codes 0, 16 and 31 at the three corners.
        The A1 margin moves by less than 0.4 deg across the codes.
    * - Start-up leakage at ff 125 C (below 1 nA into A1's output)
-     - Not measured yet, and listed as open.
+     - Measured by the leakage bench on a copy of XMs3 at its running
+       voltages, junctions included: 0.107 nA at ff_hot, held by the row
+       startup_leak at every corner. The n-well diode of XMs3 is not in the
+       model and was not simulated.
    * - Floating trim pins
-     - Not simulated yet, and listed as open.
+     - Pull-downs on trim0 to trim3 and an NMOS follower pull-up on trim4
+       give code 16 with open pins. The open_pins bench gives VREF equal to
+       the code 16 value at every corner, held by the row vref_open.
    * - Model and layout
-     - Not built yet, and listed as open.
+     - The core is drawn and extracted (signoff/mambra_core.toml). The model
+       is not built yet, and listed as open.
+
+6 Review of the first circuit
+=============================
+
+The first whole circuit was read and run at a review, and the cases below
+were found. Their fixes were checked on the revised design. The figures come
+from the runs named in section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure of this run
+   * - F11
+     - R5 was 962 squares of rppd, 244 kOhm, not 500 kOhm, so the filter
+       corner lay near 65 kHz.
+     - high
+     - R5 is 16 units of 0.5/60.5 um, 499.6 kOhm with the heads. Every
+       stated resistor and capacitor value was recomputed from w, l, the
+       sheet and the heads of the kit's model.
+     - psrr bench, rows psrr_100k and psrr_band
+     - see section 9
+   * - F12
+     - The hold railed the first-stage output to VDD, so at release the pass
+       device turned on hard and VREG ran to 0.79 to 1.01 V ahead of its
+       command, with a false start of the core.
+     - medium
+     - o1 and nz are held at a replica of M9 and pgate at a replica of the
+       pass device during the hold (design failures, 4.1).
+     - startup and startup_slow benches, rows vreg_excess and
+       vreg_excess_slow; make ramp-1us
+     - 1.5, 1.1 and 2.1 mV (10 us ramp); 1.0 and 1.4 mV on the 1 us ramp at
+       ss_cold and ff_hot
+   * - F13
+     - M8 sat 25 to 48 mV from triode because its cascode was biased from
+       iota; alpha came out 1.68 to 2.01 and the breakpoint 33 to 45 C.
+     - medium
+     - M8c is biased from a diode-connected cascode M7c stacked on M7. M8's
+       drain now lies 11 mV from M7's at ff_hot, against 85 mV.
+     - trim bench, row t_break at every corner
+     - 37.9, 41.2 and 36.2 C
+   * - F14
+     - The OTA tails kept 86 mV of margin at 125 C.
+     - medium
+     - Tails and iota diodes of 2/8 um. Wider devices put iota below the
+       0.3 V of the row op_iota (design failures, 2.6).
+     - oppoint bench; operating point read at ff_hot
+     - tail margin 0.239 V at ff_hot, iota 0.328 V
+   * - F15
+     - R4 was one contact-dominated 1.4 um rppd, with three values of it in
+       use.
+     - low
+     - R4 is four R3 units in parallel (0.70 kOhm). The trim bench computes
+       it from the same w, l, sheet and head terms as the model.
+     - trim bench, t_break; tests of the R4 reading
+     - see F13
+   * - F16
+     - The untrimmed sigma was 13.9 mV, because the kit draws each npn's
+       emitter area with 10% sigma, and the trim reached only 2.85 sigma.
+     - high
+     - Q1 runs at eight times the Q2 current, so dVBE is 110.7 mV and the
+       npn part of the spread halves. R2/R1, alpha, R4 and the DAC unit were
+       derived again from the runs (design notes, section 1).
+     - trim bench on 30 samples, row vref_untrimmed_range
+     - sigma 9.06, 9.08 and 9.04 mV; range 0.6715 to 0.7259, 0.6749 to
+       0.7294 and 0.6697 to 0.7239 V, missed by 0.3 mV at ff_hot (open)
+   * - F17
+     - The trim turned flat and CTAT-shaped errors into slope, up to
+       53.3 ppm/C on a sample.
+     - medium
+     - CTAT copies of 960 um2, resistor units 1 um wide, the larger dVBE,
+       and one 0.5 um finger for every PTAT copy (design failures, 2.4).
+     - trim bench on 30 samples, row tc_samples
+     - tc 3.3 to 27.4, 3.7 to 30.1 and 3.1 to 31.0 ppm/C
+   * - F18
+     - Supply rejection dipped to 45.2 dB near 300 kHz, where the
+       pre-regulator loop crossed over.
+     - medium
+     - Output capacitor of 67.5 pF and a filter in front of the input pair
+       (design failures, 4.2).
+     - psrr bench, row psrr_band at 2.7 and 3.6 V
+     - see section 9
+
+7 Review of the revision
+========================
+
+The revision plan was worked by hand once more, and the cases below were
+found before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure of this run
+   * - F19
+     - Four-times-larger OTA pairs and loads would sink node B's pole and
+       leave A1 15 to 40 degrees.
+     - high
+     - The OTA pairs and loads keep their size (16/16 and 20/10 um). The
+       8:1 current ratio alone lowers A1's weight in VREF.
+     - core_loop bench, row a1_pm at codes 0, 16 and 31
+     - 66.5, 65.0 and 66.6 deg (schematic)
+   * - F20
+     - Four-times-larger CTAT copies would leave A2 29 degrees with 6 pF.
+     - high
+     - C2 is 12 pF (two MIM devices); 18 pF slowed the settling (design
+       failures, 2.7).
+     - core_loop bench, row a2_pm
+     - 60.2, 62.7 and 59.7 deg (schematic)
+   * - F21
+     - Doubling R5 gains only 4.4 dB near 300 kHz, and the heavier pass
+       current loses about 5 dB.
+     - medium
+     - Output capacitor scaled to 67.5 pF; the band was checked with the
+       heavier core.
+     - psrr bench, row psrr_band
+     - see section 9
+   * - F22
+     - Holding o1 low leaves CC 4 V from its working point, and on a 1 us
+       ramp VREG rises in hold.
+     - medium
+     - Replica pre-bias with transmission gates, and an NMOS that holds VREG
+       low during the hold.
+     - rows vreg_excess and vreg_excess_slow; make ramp-1us
+     - see F12
+   * - F23
+     - At the new ratio the old DAC unit, alpha and R4 no longer hold, and
+       the range misses plus and minus 40 mV.
+     - high
+     - N = 75, M8:M7 = 50:23 and R4 = 0.70 kOhm from the runs at the chosen
+       ratio. The range is -43.7 to +41.0 mV at tt; the corner mean shift
+       plus 4 sigma needs 37.6 mV up at ff_hot and 39.0 mV down at ss_cold.
+     - dac bench, rows span, step_min, step_max; trim bench
+     - step 2.73 mV at tt (see section 9)
+
+8 Review of the revision as built
+=================================
+
+The built revision (8:1 pair, 0.5 um PTAT fingers, open-pin pulls, the
+pre-regulator's replica hold and the seeded DC benches) was reviewed by
+reading and hand calculation, with only the specification and a summary of
+the change. The findings are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure of this run
+   * - N1
+     - With a sigma of 9.1 mV the trim reach up is only 3.3 mV larger than
+       the mean shift plus 4 sigma at tt, and a mean below 0.6954 V would
+       run out of codes.
+     - high
+     - None yet. Re-centring code 16 upward, as proposed, would push the top
+       of the untrimmed range at ss_cold past 0.730 V, so the spread must
+       fall instead. The reach was checked at every corner from the runs.
+     - trim bench on 30 samples at each corner
+     - means 0.6987, 0.7021 and 0.6968 V; up to code 21 to 23 used of 31
+   * - N2
+     - An open trim4 pin rests one threshold below VREG and could read low
+       at ss -40 C with VREG at 1.1 V.
+     - medium
+     - None. VREG is at least 1.20 V in every run, and the open pins read
+       code 16 at every corner. Pull-downs on all pins with an inverted MSB
+       would change the pins' code, so it was not taken.
+     - open_pins bench, row vref_open
+     - trim4 open at 1.07 to 1.12 V
+   * - N3
+     - The pins' levels, absolute maximum and power sequencing are not
+       specified.
+     - medium
+     - To be given in the datasheet (listed as open).
+     - none yet
+     - none
+   * - N4
+     - The benches' only running check is VREF above 0.5 V, so a wrong MSB
+       or a start-up that never releases could still pass some benches.
+     - medium
+     - The rows op_vref, vref_mid and vref_open hold VREF to 0.68 to
+       0.72 V, which a wrong MSB or a held start-up misses; the loop benches
+       also check VREG.
+     - oppoint, startup and open_pins benches
+     - VREF 0.6973 to 0.7000 V at code 16
+   * - N5
+     - The hold's transmission gates do not conduct at 1.2 to 1.5 V of
+       supply, so a release below about 1.8 V would start from unheld nodes.
+     - low
+     - None needed: bias_ok also waits for VDD to pass about 2.1 V (case R1).
+     - startup_slow bench, row bias_release
+     - release at 2.11 to 2.24 V
+
+9 Runs of the revision
+======================
+
+The figures of sections 6 to 8 come from ``signoff sim signoff/mambra.toml
+trim`` with 30 samples at each corner, from ``signoff sim`` of the core_loop,
+startup, open_pins and leakage benches, and from ``make ramp-1us``, all on the
+schematic of the revised core. Where a row says "see section 9", its figures
+are those of the whole run ``signoff run signoff/mambra.toml`` that the
+README's results table lists (generated by doc/results.py from that run).
+F11 is held by psrr_100k and psrr_band, F18 and F21 by psrr_band at 2.7 and
+3.6 V, F23 by span, step_min and step_max. The drawn core is checked by
+``signoff run signoff/mambra_core.toml`` (DRC, LVS, extraction and the row of
+the extracted core alone) and by ``make rules``.

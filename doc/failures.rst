@@ -295,6 +295,55 @@ Fix
   87.9 us at ss_cold. The margin to the limit stays small, and the slow part
   is VREG's approach behind the reference filters.
 
+2.8 Untrimmed spread against its window (open)
+----------------------------------------------
+
+Symptom
+  VREF at code 16 over 30 mismatch samples has a sigma of 9.06, 9.08 and
+  9.04 mV at tt, ss_cold and ff_hot, and the mean plus and minus 3 sigma
+  spans 0.6715 to 0.7259, 0.6749 to 0.7294 and 0.6697 to 0.7239 V. The
+  window of 0.670 to 0.730 V is missed by 0.3 mV at ff_hot, and the top at
+  ss_cold lies 0.6 mV inside it.
+
+Cause
+  Q1 is a single npn13G2 instance, whose emitter area the kit draws with 10%
+  sigma. Its error enters both dVBE and VBE1, about 6.6 mV at VREF, and the
+  other sources add about 1.5 mV by hand estimate. The rest of the measured
+  9 mV has not been attributed yet. The corner means differ by 5.3 mV, so
+  no re-centring fits both ends of the window.
+
+Attempts
+  1. An 8:1 current ratio in the pair (dVBE 110.7 mV against 55 mV). Sigma
+     fell from 13.9 to 9.1 mV.
+
+Status
+  Open in the pending list. The next step is a mismatch attribution with the
+  kit's mismatch switched on one group at a time, then area where the rest of
+  the spread comes from.
+
+2.9 Whole-circuit runs with the extracted core too slow for CI (open)
+---------------------------------------------------------------------
+
+Symptom
+  With the extracted core in signoff/mambra.toml the startup bench at tt ran
+  12.5 min against 24 s on the schematic, and a power-up of the trim bench
+  had not finished after 16 min. The startup figures themselves were sound
+  (VREF 0.6973 V, settled in 68.6 us at tt).
+
+Cause
+  Not found. Magic extracts each of the 1158 MOS fingers as its own device,
+  but a netlist with the fingers merged back into 67 devices (wiring
+  capacitance kept) was as slow, so the device count is not the cause. The
+  suspects left are the time step near the 1878 wiring capacitors and a
+  small-signal ringing of a core loop with the extracted loads.
+
+Status
+  The whole-circuit benches simulate the core's schematic, and the extracted
+  core is simulated alone by the row of signoff/mambra_core.toml. The core's
+  schematic has lost its cparasitic wire loads, which LVS refuses as ideal
+  elements, so the whole-circuit figures carry no core wiring capacitance
+  until the extracted core runs there.
+
 3 Bias
 ======
 

@@ -19,7 +19,7 @@ each row holding one kind of device, as listed in the next table.
 ==================  ===========================================================
 Row                 Contents
 ==================  ===========================================================
-Capacitors          C5 as two MIM devices (vref to vss), C2 as three (a2out to nc)
+Capacitors          C5 as two MIM devices (vref to vss), C2 as two (a2out to nc)
 Resistors           R1 to R4 units interleaved with a dummy at each end, R5
                     units and their dummies beside them
 npn                 Q1 in the centre of a 3 by 3 array, the eight Q2 around it
@@ -80,16 +80,17 @@ core_alone).
 Check                       Result
 ==========================  ===================================================
 DRC (kit KLayout deck)      no errors
-LVS (Magic and netgen)      matches once the schematic's wire loads are removed
+LVS (Magic and netgen)      matches
 LU.b, wide-metal spacing    no violations
-Planted fault               npn rows without tie strips, caught by the rule
-                            script only
+Planted faults              an OTA input drawn with its gate on the wrong net,
+                            caught by LVS; npn rows without tie strips, caught
+                            by the rule script only
 VREF of the core alone      0.6973 V (tt), 0.7007 V (ss_cold), 0.6922 V
                             (ff_hot), limits 0.680 to 0.720 V
 Size                        421.4 um by 571.6 um
 Wiring capacitance          12.5 pF over all nets, extracted by Magic
 ==========================  ===================================================
 
-The LVS check stays open while the schematic of the core holds its
-cparasitic wire loads, which are ideal elements. The picture of the layout
-in the doc folder is generated from the GDS by ``make layout-png``.
+The schematic of the core carries no wire loads, because LVS refuses the
+kit's cparasitic element as ideal. The picture of the layout in the doc
+folder is generated from the GDS by ``make layout-png``.
