@@ -37,8 +37,9 @@ check: deps test layout rules pending signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the main configuration runs last, so its verdict is the last line
 signoff:
-	@status=0; for config in signoff/*.toml; do \
+	@status=0; for config in $$(ls signoff/*.toml | sort -r); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

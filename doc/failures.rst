@@ -218,7 +218,10 @@ Fix
   corner and code, as the loop-gain runs did, and use one deck for each
   operating point, because the seeds serve only the first op of a deck. The
   dac bench became a command bench for this reason. The OTA loads stay at
-  20/10 um, with which gmin stepping converges from the seeds.
+  20/10 um, with which gmin stepping converges from the seeds. In the whole
+  run the rail bench's first operating point still failed at tt, -40 C
+  (gmin stepping and the transient both stopped), so the rail bench now
+  powers up at 2.7 V and steps the supply to 3.6 V in a transient.
 
 2.4 Tilt at the corners from mixed finger widths
 ------------------------------------------------
@@ -381,7 +384,9 @@ Attempts
 
 Status
   The detector was returned to its first cut, and the fault is open in the
-  pending list. The operating point of the plain benches is found from
+  pending list. With the revised pre-regulator and core the restart after the
+  dip peaks at 1.525 V at tt (row vreg_peak_brownout), above the 1.5 V rail
+  limit, so this row is open too. The operating point of the plain benches is found from
   scratch, and at ff_hot that search is upset by small changes in the bias
   block. The next step is to start every DC analysis from a power-up state, as
   the loop-gain runs already do, and then change the detector again.
