@@ -5,12 +5,14 @@ CONFIG  ?= signoff/mambra.toml
 BENCH   ?= startup
 CORNER  ?= tt
 PYTHON  ?= python3
+JOBS    ?= 4
 RECORDS := doc/records
 GDS     := build/layout/mambra_core.gds
+MERGED  := build/extracted/mambra_core.merged.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all help deps check test layout layout-png signoff sim pending rules npn-pair ramp-1us crossings clean
+.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us crossings clean
 
 all: check
 
@@ -20,6 +22,7 @@ help:
 	@echo "make test           pytest alone"
 	@echo "make layout         draw the core, build/layout/mambra_core.gds"
 	@echo "make layout-png     picture of the core layout for the documents"
+	@echo "make extract        Magic extraction of the core, fingers merged, for the whole-circuit benches"
 	@echo "make rules          own LU.b and wide-metal measurement on the core GDS"
 	@echo "make npn-pair       npn pair against temperature at three corners (record)"
 	@echo "make ramp-1us       1 us supply ramp at ss_cold and ff_hot (record)"
@@ -32,7 +35,7 @@ deps:
 	  $(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 # whole check, as CI runs it; the sign-off verdict is the last line
-check: deps test layout rules pending signoff
+check: deps test layout rules extract pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -57,12 +60,19 @@ layout:
 layout-png: layout
 	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/plot.py -rd gds=$(GDS) -rd png=doc/mambra_core_layout.png
 
+# Magic's extraction of the drawn core (signoff extract, with its LVS match),
+# and the same netlist with its parallel MOS fingers merged, which
+# signoff/mambra.toml simulates in every whole-circuit bench
+extract: layout
+	signoff extract signoff/mambra_core.toml mambra_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/mambra_core.spice $(MERGED)
+
 # project measurement of LU.b and wide-metal spacing on the core
 rules:
 	$(PYTHON) layout/rules.py $(GDS)
 
 # one bench at one corner while designing
-sim:
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # npn pair against temperature, the first run of the core design
@@ -80,10 +90,11 @@ ramp-1us:
 	done 2>&1 | tee $(RECORDS)/ramp_1us.txt
 
 # shortest bench of each block at the crossings of the ranges, outside CI
-crossings:
+crossings: extract
 	@mkdir -p $(RECORDS)
+	@echo "# make crossings (signoff sim benches/crossings.toml oppoint rail psrr startup core_loop ldo_loop), extracted core, run on $$(date -u +%F)" > $(RECORDS)/crossings.txt
 	signoff sim benches/crossings.toml oppoint rail psrr startup core_loop ldo_loop \
-	  --out build/crossings 2>&1 | tee $(RECORDS)/crossings.txt
+	  -j $(JOBS) --out build/crossings 2>&1 | tee -a $(RECORDS)/crossings.txt
 
 clean:
 	rm -rf build

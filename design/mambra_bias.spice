@@ -20,7 +20,7 @@ XMN3   nd       vbn      ns       vss      sg13_hv_nmos  w=2u    l=4u    ng=1 as
 XMN4   nd       vbn      ns       vss      sg13_hv_nmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMN5   nd       vbn      ns       vss      sg13_hv_nmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMN6   vbp      vbnc     nd       vss      sg13_hv_nmos  w=8u    l=2u    ng=1 as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u  $ fixes nd, else vbp follows vdd into nd
-XRS    ns       vss      vss               rppd          w=0.5u  l=196u  b=0  $ 102 kOhm, sets 1 uA a branch
+XRS    ns       vss      vss               rppd          w=0.5u  l=196u  b=0  $ 101 kOhm, sets 1 uA a branch
 
 * cascode gates
 XMB1   vbpc     vbpc     vdd      vdd      sg13_hv_pmos  w=1u    l=60u   ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ mirror keeps 0.33 V at ss cold
@@ -42,7 +42,7 @@ XMS3   start    sense    vss      vss      sg13_hv_nmos  w=1u    l=2u    ng=1 as
 
 XMR1   pr       vbp      vdd      vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMR2   vx       vbpc     pr       vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XR2    vx       nq       vss               rppd          w=0.5u  l=680u  b=0  $ 354 kOhm, IR rise cancels the VBE slope
+XR2    vx       nq       vss               rppd          w=0.5u  l=680u  b=0  $ 350 kOhm, IR rise cancels the VBE slope
 XQ1    nq       nq       vss      vss      npn13G2       Nx=1 selft=0  $ self-heating off, as in the core
 XCX    vx       vss                        cap_cmim      w=10u   l=10u
 

@@ -9,8 +9,8 @@
 *-------------------------------------------------------------------------------
 
 * iota diode, two tail units
-XMiota1  iota   iota   vss    vss   sg13_lv_nmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ wide, keeps the tails 150 mV from triode at 125 C
-XMiota2  iota   iota   vss    vss   sg13_lv_nmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMiota1  iota   iota   vss    vss   sg13_lv_nmos w=2u      l=12u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2/12 um: 0.33 V at ff 27 C with wcs resistors, above the 0.3 V zero-current check
+XMiota2  iota   iota   vss    vss   sg13_lv_nmos w=2u      l=12u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * A1 forces na = nb, A2 forces nc = nb
 xa1 vreg vss nb na a1out iota mambra_ota
@@ -224,10 +224,9 @@ XR3_36   nr3_35 nr3_36 vss   rppd         w=1u     l=10.5u   b=0
 XR3_37   nr3_36 nr3_37 vss   rppd         w=1u     l=10.5u   b=0
 XR3_38   nr3_37 nr3_38 vss   rppd         w=1u     l=10.5u   b=0
 XR3_39   nr3_38 ntap   vss   rppd         w=1u     l=10.5u   b=0
-XR4_1    ntap   vss    vss   rppd         w=1u     l=10.5u   b=0  $ R4 = 4 R3 units in parallel, 0.70 kOhm; PWL current enters here
+XR4_1    ntap   vss    vss   rppd         w=1u     l=10.5u   b=0  $ R4 = 3 R3 units in parallel, 0.93 kOhm; PWL current enters here
 XR4_2    ntap   vss    vss   rppd         w=1u     l=10.5u   b=0
 XR4_3    ntap   vss    vss   rppd         w=1u     l=10.5u   b=0
-XR4_4    ntap   vss    vss   rppd         w=1u     l=10.5u   b=0
 
 *-------------------------------------------------------------------------------
 * PWL branch

@@ -74,7 +74,7 @@ XCC   nz       pgate                cap_cmim     w=73u  l=73u                   
 XMP   vreg     pgate    vdd   vdd   sg13_hv_pmos w=8u   l=4u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ strong inversion, gm near 40 uS
 
 * feedback divider
-XRD1  vreg     fb       vss         rppd         w=0.5u l=240u b=0                                          $ 5 x 122k, 2 uA
+XRD1  vreg     fb       vss         rppd         w=0.5u l=240u b=0                                          $ 5 x 123.5k, 2.0 uA
 XRD2  fb       nd2      vss         rppd         w=0.5u l=240u b=0
 XRD3  nd2      nd3      vss         rppd         w=0.5u l=240u b=0
 XRD4  nd3      nd4      vss         rppd         w=0.5u l=240u b=0

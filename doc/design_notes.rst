@@ -54,7 +54,7 @@ Quantity         Value                                Reason
 R1               21 units in series, 58.5 kOhm        IP = dVBE / R1 = 1.89 uA
 R2               59 units, 164 kOhm                   IC = VBE1 / R2 = 4.5 uA
 R3               39 units, 108.6 kOhm                 VREF = 0.700 V at code 16
-R4               4 units in parallel, 0.70 kOhm       PWL lift above the breakpoint
+R4               3 units in parallel, 0.93 kOhm       PWL lift, trimmed slope near zero
 M2               75 fingers of 0.5 / 6 um             one finger is one trim unit
 M1               600 fingers of 0.5 / 6 um            8 IP into Q1, same finger as M2
 M4               59 fingers                           fixed copy (N - 16) / N of IP
@@ -64,6 +64,13 @@ M8 : M7          50 : 23                              alpha, breakpoint near 40 
 M3, M5           40 fingers of 2 / 12 um              CTAT copies, 960 um2 each
 M9 : M3          20 : 40                              IC / 2 into the PWL node
 ===============  ===================================  ==============================
+
+R4 also sets the slope that the trim leaves. Once the trim has set the PTAT
+weight at 27 C, the slope follows the CTAT share alone, and a change of it by
+Delta at 27 C moves the slope by about Delta / 156 K. With four units (0.70
+kOhm) every corner was left tilted upward by about 8 uV/K; three units raise
+R3 + R4 by 0.21%, which the trim turns into the missing CTAT weight (design
+failures, 2.10). An R2 unit (1.7% of IC, about 53 uV/K) is too coarse for it.
 
 The PTAT share of VREF is (R3 + R4) IP, about 0.207 V at code 16, so the unit
 N = 75 gives a step of 2.73 mV at tt (dac bench) and a range of -43.7 to

@@ -265,10 +265,13 @@ from the runs named in section 9.
    * - F14
      - The OTA tails kept 86 mV of margin at 125 C.
      - medium
-     - Tails and iota diodes of 2/8 um. Wider devices put iota below the
-       0.3 V of the row op_iota (design failures, 2.6).
-     - oppoint bench; operating point read at ff_hot
-     - tail margin 0.239 V at ff_hot, iota 0.328 V
+     - Tails and iota diodes of 2/8 um, then 2/12 um after the crossings.
+       Wider devices put iota below the 0.3 V of the row op_iota (design
+       failures, 2.6).
+     - oppoint bench; operating point read at ff 125 C; make crossings
+     - 2/8 um: tail margin 0.239 V at ff_hot, iota 0.328 V; 2/12 um: tail
+       margin 0.178 V at ff 125 C 2.7 V, iota 0.3285 V at ff with wcs
+       resistors
    * - F15
      - R4 was one contact-dominated 1.4 um rppd, with three values of it in
        use.

@@ -279,6 +279,13 @@ Fix
   0.239 V between its drain voltage and its saturation voltage there, against
   86 mV before.
 
+  The crossings run (ff MOS with wcs resistors, 27 C) still put iota at
+  0.2986 V, because the wcs resistors lower the bias current while the ff
+  threshold is low. Tails and diodes of 2/12 um raise iota by 30 mV there
+  (0.3285 V) and at least 19 mV at every other crossing, and the tail keeps
+  178 mV between its drain voltage and its saturation voltage at ff 125 C
+  (oppoint deck of the crossings, read with the device's vdss).
+
 2.7 Slower settling with the larger A2 compensation
 ---------------------------------------------------
 
@@ -324,8 +331,8 @@ Status
   kit's mismatch switched on one group at a time, then area where the rest of
   the spread comes from.
 
-2.9 Whole-circuit runs with the extracted core too slow for CI (open)
----------------------------------------------------------------------
+2.9 Whole-circuit runs with the extracted core too slow for CI
+--------------------------------------------------------------
 
 Symptom
   With the extracted core in signoff/mambra.toml the startup bench at tt ran
@@ -334,18 +341,70 @@ Symptom
   (VREF 0.6973 V, settled in 68.6 us at tt).
 
 Cause
-  Not found. Magic extracts each of the 1158 MOS fingers as its own device,
-  but a netlist with the fingers merged back into 67 devices (wiring
-  capacitance kept) was as slow, so the device count is not the cause. The
-  suspects left are the time step near the 1878 wiring capacitors and a
-  small-signal ringing of a core loop with the extracted loads.
+  Two causes, found with ngspice's rusage on a 40 us and a 300 us power-up at
+  tt (same time points and iterations in every variant):
 
-Status
-  The whole-circuit benches simulate the core's schematic, and the extracted
-  core is simulated alone by the row of signoff/mambra_core.toml. The core's
-  schematic has lost its cparasitic wire loads, which LVS refuses as ideal
-  elements, so the whole-circuit figures carry no core wiring capacitance
-  until the extracted core runs there.
+  - Sparse 1.3, ngspice's default solver, filled the matrix of the extracted
+    core's 1,878 coupling capacitors to 54,894 non-zeroes (6,028 without the
+    capacitors), and LU factoring took 141 of the 160 s of the 40 us run.
+    The earlier trial with the fingers merged kept Sparse, so it was as slow.
+  - Magic extracts each 0.5 um finger as a device of its own: 1,158 PSP
+    instances against about 150 in the schematic. With KLU the 300 us
+    power-up still took 230 s, 202 s of it in device evaluation.
+
+Fix
+  The configuration solves with KLU (``klu`` in the options), which keeps
+  6,253 non-zeroes and gives the same waveforms to the printed digit. ``make
+  extract`` runs signoff's own extraction of the core and merges the parallel
+  fingers that share their nets, model and size into one device with ng
+  fingers and the summed areas (layout/merge_fingers.py, with tests); signoff
+  simulates that netlist through the ``extracted`` key, after checking it
+  against the schematic and Magic's capacitance. The kit draws one mismatch
+  per instance over the total width, and ng plays no part, so a merged device
+  has the sigma of its fingers together. The 300 us power-up takes 33 s, and
+  the startup figures of the merged and the unmerged netlist agree within
+  0.04 mV and 0.1 us at the three corners.
+
+  Magic's npn13G2 instances carry no selft, so self-heating was on in the
+  extracted core, and the power-up of one mismatch sample at ff_hot (27 C,
+  code 21) stopped on a NaN of the thermal node, as in section 1.8. The merge
+  step sets selft=0 on each npn13G2, as the schematic does.
+
+  KLU stops a run on a nodeset at a node whose diagonal it has no element
+  for: the pre-regulator's divider tap nd2, which joins two rppd resistors
+  and nothing else, and a name that is no node. The seeded decks of the
+  command benches solve with Sparse (an op and an AC sweep take seconds), and
+  the power-up state is written before its reading is made.
+
+2.10 Trimmed VREF tilted upward at every corner
+----------------------------------------------
+
+Symptom
+  The first trim runs on the extracted core (R4 of four units) missed the
+  own row tc_samples at every corner: 36.3, 39.6 and 40.2 ppm/C at tt,
+  ss_cold and ff_hot, each on sample 2, against 35 ppm/C. The nominal
+  trimmed curve rose from -40 C to about 105 C at every corner: hot minus
+  cold was +1.3 mV at tt (box TC 11.4 ppm/C). Over the 30 samples of the
+  schematic run, hot minus cold had a mean of +1.0 to +1.2 mV and a sigma of
+  1.2 to 1.3 mV, so the samples' tilt was not centred on zero, and the worst
+  sample sat on the side of the offset.
+
+Cause
+  After the trim has set the PTAT weight at 27 C, only the CTAT share of VREF
+  sets the slope. That share was about 0.24% short: a CTAT change of Delta
+  at 27 C, with the PTAT share trimmed back by Delta, moves the slope by
+  about Delta / 156 K. One R2 unit is 1.7% of IC, about 53 uV/K of slope
+  after trim, too coarse to correct it.
+
+Fix
+  R4 from four to three units in parallel (0.93 kOhm). R3 + R4 grows by
+  0.21%, which the trim turns into a CTAT weight 0.21% higher, and the PWL
+  lift above the breakpoint grows by a third. Trim bench on the schematic,
+  nominal: box TC 2.7, 4.5 and 5.6 ppm/C (from 12.3, 14.7 and 16.4), and
+  code 16 reads 0.6991, 0.7026 and 0.6972 V. Trim bench on the extracted
+  core, 30 samples: worst TC 25.0 ppm/C at tt and 29.8 ppm/C at ff_hot. The
+  layout changed by one resistor unit, and signoff/mambra_core.toml passes
+  DRC, LVS and its row again.
 
 3 Bias
 ======

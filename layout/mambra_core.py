@@ -55,7 +55,7 @@ R_LENGTH    = 10.5
 R1_UNITS    = 21
 R2_UNITS    = 59
 R3_UNITS    = 39
-R4_UNITS    = 4
+R4_UNITS    = 3
 R5_WIDTH    = 0.5
 R5_LENGTH   = 60.5
 R5_UNITS    = 16
@@ -70,7 +70,7 @@ Q2_UNITS    = 8
 # finger width and length of the single-finger units
 OTA_PAIR    = (8.0, 16.0)
 OTA_LOAD    = (10.0, 10.0)
-TAIL        = (2.0, 8.0)
+TAIL        = (2.0, 12.0)
 M7C         = (2.0, 2.0)
 M8C         = (4.0, 2.0)
 M10         = (2.0, 8.0)

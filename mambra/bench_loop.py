@@ -8,11 +8,13 @@ from .fixture import dut, power_up_state, seed_lines
 
 SWEEP = "ac dec 20 1 1g"
 
-# name: (cell, instance path, cut, drive net, load net)
+# name: (cell, instance path, cut, drive net, load net); a terminal cut names
+# the instance's net too, by which it finds the instance's devices in a flat
+# extraction
 LOOPS = {
     "ldo": ("mambra_ldo", "xdut.xldo", ("gate", "fb"), "fb", "fb_load"),
-    "a1": ("mambra_core", "xdut.xcore", ("terminal", "xa1", 4), "a1out_drive", "a1out"),
-    "a2": ("mambra_core", "xdut.xcore", ("terminal", "xa2", 4), "a2out_drive", "a2out"),
+    "a1": ("mambra_core", "xdut.xcore", ("terminal", "xa1", 4, "a1out"), "a1out_drive", "a1out"),
+    "a2": ("mambra_core", "xdut.xcore", ("terminal", "xa2", 4, "a2out"), "a2out_drive", "a2out"),
 }
 
 
@@ -20,7 +22,7 @@ def cut_cells(cells, loop):
     cell, _, cut, _, _ = LOOPS[loop]
     if cut[0] == "gate":
         return netlist.cut_gate(cells, cell, cut[1])
-    return netlist.cut_terminal(cells, cell, cut[1], cut[2])
+    return netlist.cut_terminal(cells, cell, cut[1], cut[2], cut[3])
 
 
 def injection_run(setup, loop, code, voltage, state):

@@ -13,7 +13,7 @@ SWEEP_START = 25
 SWEEP_ENDS = (125, -40)
 SWEEP_STEP = 5
 
-# PWL injection threshold for t_break_c, as a voltage on R4 (10 nA into about 0.7 kOhm).
+# PWL injection threshold for t_break_c, as a voltage on R4 (10 nA into about 0.93 kOhm).
 BREAK_CURRENT_A = 10e-9
 
 # rppd model terms: drawn width bias, and head resistance times width

@@ -10,9 +10,15 @@ RUNNING_VREF = 0.5
 
 
 def seed_lines(voltages):
-    """Nodesets for every circuit node of a solved state (device-internal nodes left out)."""
-    return [f".nodeset {name}={value:.9g}" for name, value in voltages.items()
-            if name.startswith("v(") and "#" not in name]
+    """Nodesets for every circuit node of a solved state (device-internal nodes left out).
+
+    The seeded decks solve with Sparse: KLU, which the configuration sets for the
+    long transients, aborts on a nodeset of a node that joins two rppd resistors
+    and nothing else (the pre-regulator's divider tap nd2), whose diagonal it has
+    no element for. An op and an AC sweep take seconds with either solver.
+    """
+    return [".option sparse"] + [f".nodeset {name}={value:.9g}" for name, value in voltages.items()
+                                 if name.startswith("v(") and "#" not in name]
 
 
 def dut(vdd, code, vdig, vdd_ac=0, ramp_us=None):
@@ -47,8 +53,10 @@ def power_up_state(setup, code, vdd=None, temp=None):
     vdd = setup["vdd"] if vdd is None else vdd
     name = f"power_up_code{code}"
     raw = f"{name}.raw"
-    lines = [".option interp", ".control", POWER_UP, "let started = v(vref)[length(time) - 1]",
-             'echo "RESULT started $&started"', "set filetype=ascii", f"write {raw}", ".endc"]
+    # the state is written before the reading is made, so that it holds circuit
+    # nodes alone: KLU aborts the run on a nodeset of a name that is no node
+    lines = [".option interp", ".control", POWER_UP, "set filetype=ascii", f"write {raw}",
+             "let started = v(vref)[length(time) - 1]", 'echo "RESULT started $&started"', ".endc"]
     body = dut(vdd, code, setup["vdig"], ramp_us=10) + "\n".join(lines)
     text = bench.deck(f"Mambra power-up state at code {code}", setup["header"], setup["cells"], body, temp=temp, vdd=vdd)
     results = spice.run(text, setup["folder"], name)

@@ -46,6 +46,17 @@ def _nodes_and_model(words):
     return plain[:-1], plain[-1], parameters
 
 
+def _mos_devices(lines, start, end):
+    """Index, words, nodes, model and parameters of each four-terminal MOS line of a span."""
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nodes, model, parameters = _nodes_and_model(words)
+        if model.lower() in MOS_MODELS and len(nodes) == 4:
+            yield index, words, nodes, model, parameters
+
+
 def injection_lines(drive, load):
     """Series voltage and shunt current injection between two halves of a net."""
     return [
@@ -60,12 +71,8 @@ def cut_gate(text, subckt, net):
     start, end = _subckt_span(lines, subckt)
     load = f"{net}_load"
     hits = 0
-    for index in range(start + 1, end):
-        words = lines[index].split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        nodes, model, parameters = _nodes_and_model(words)
-        if model.lower() in MOS_MODELS and len(nodes) == 4 and nodes[1] == net:
+    for index, words, nodes, model, parameters in _mos_devices(lines, start, end):
+        if nodes[1] == net:
             nodes[1] = load
             lines[index] = " ".join([words[0], *nodes, model, *parameters])
             hits += 1
@@ -75,8 +82,13 @@ def cut_gate(text, subckt, net):
     return "\n".join(lines) + "\n"
 
 
-def cut_terminal(text, subckt, instance, position):
-    """Move terminal number position of instance to a new net and insert the injection pair."""
+def cut_terminal(text, subckt, instance, position, net=None):
+    """Move terminal number position of instance to a new net and insert the injection pair.
+
+    In a flat extraction the instance has no line of its own: its devices are
+    those with a net named instance_*, and each of their drains and sources on
+    net (the instance's terminal at position) moves to the new net.
+    """
     lines = join_continuations(text)
     start, end = _subckt_span(lines, subckt)
     for index in range(start + 1, end):
@@ -91,7 +103,26 @@ def cut_terminal(text, subckt, instance, position):
             lines[index] = " ".join([words[0], *nodes, model, *parameters])
             lines[end:end] = injection_lines(drive, net)
             return "\n".join(lines) + "\n"
-    raise NetlistError(f"{subckt}: instance {instance} not found")
+    if net is None:
+        raise NetlistError(f"{subckt}: instance {instance} not found")
+    prefix = f"{instance.lower()}_"
+    drive = f"{net}_drive"
+    hits = 0
+    for index, words, nodes, model, parameters in _mos_devices(lines, start, end):
+        if not any(node.lower().startswith(prefix) for node in nodes):
+            continue
+        moved = False
+        for terminal in (0, 2):
+            if nodes[terminal] == net:
+                nodes[terminal] = drive
+                moved = True
+        if moved:
+            lines[index] = " ".join([words[0], *nodes, model, *parameters])
+            hits += 1
+    if hits == 0:
+        raise NetlistError(f"{subckt}: instance {instance} not found, and no device of it drives {net}")
+    lines[end:end] = injection_lines(drive, net)
+    return "\n".join(lines) + "\n"
 
 
 def set_header(text, temp=None, vdd=None):

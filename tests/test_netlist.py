@@ -58,3 +58,32 @@ def test_set_header():
     assert ".temp 27" in edited.splitlines()
     assert ".param vdd=3.3" in edited.splitlines()
     assert ".param vdig=1.32" in edited.splitlines()
+
+
+FLAT = """.subckt mambra_core vreg vss na nb a1out
+XF1 a1out na xa1_tail vss sg13_lv_nmos w=16u l=16u ng=2
+XF2 a1out xa1_d1 vreg vreg sg13_lv_pmos w=20u l=10u ng=2
+XF3 xa1_tail nb xa1_d1 vss sg13_lv_nmos w=16u l=16u ng=2
+XF4 a1out nsense vss a1out sg13_lv_pmos w=1u l=0.5u ng=1
+XF5 na a1out vreg vreg sg13_lv_pmos w=300u l=6u ng=600
+Cw0 a1out xa1_d1 1e-15
+.ends mambra_core
+"""
+
+
+def test_cut_terminal_in_a_flat_extraction():
+    body = subckt_lines(cut_terminal(FLAT, "mambra_core", "xa1", 4, "a1out"), "mambra_core")
+    by_name = {line.split()[0]: line.split() for line in body if line.startswith(("XF", "Cw"))}
+    assert by_name["XF1"][1:5] == ["a1out_drive", "na", "xa1_tail", "vss"]
+    assert by_name["XF2"][1:5] == ["a1out_drive", "xa1_d1", "vreg", "vreg"]
+    assert by_name["XF3"][1:5] == ["xa1_tail", "nb", "xa1_d1", "vss"]
+    # the start-up device and the mirror gates stay on the loaded side
+    assert by_name["XF4"][1:5] == ["a1out", "nsense", "vss", "a1out"]
+    assert by_name["XF5"][2] == "a1out"
+    assert by_name["Cw0"][1] == "a1out"
+    assert "vloop_probe a1out a1out_drive dc 0 ac {loop_vac}" in body
+
+
+def test_flat_cut_without_a_device_of_the_instance_fails():
+    with pytest.raises(NetlistError, match="no device of it drives"):
+        cut_terminal(FLAT, "mambra_core", "xa2", 4, "a2out")
