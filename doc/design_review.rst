@@ -438,3 +438,40 @@ F11 is held by psrr_100k and psrr_band, F18 and F21 by psrr_band at 2.7 and
 3.6 V, F23 by span, step_min and step_max. The drawn core is checked by
 ``signoff run signoff/mambra_core.toml`` (DRC, LVS, extraction and the row of
 the extracted core alone) and by ``make rules``.
+
+10 Runs on the extracted core
+=============================
+
+From this revision every bench of the whole circuit simulates the core as
+drawn (Magic's extraction with its wiring capacitance, the parallel fingers
+merged, design failures, 2.9). The figures below come from the fresh-clone
+run of ``.ci/run`` on it, 30 samples at each corner for the trim rows. Two
+design changes came with it: R4 of three units, which centres the slope left
+after trim (design failures, 2.10), and OTA tails and iota diodes of 2/12 um
+for the crossing of ff MOS with wcs resistors (design failures, 2.6).
+
+The rows of the findings are summarised in the next table.
+
+=======  ======================================  ==============================
+Finding  Row or run                              Figure (tt, ss_cold, ff_hot)
+=======  ======================================  ==============================
+F13      t_break                                 37.9, 41.2, 36.2 C
+F15      t_break (R4 read from the netlist)      see F13
+F16      vref_untrimmed_range                    0.6741 to 0.7229, 0.6775 to
+                                                 0.7264, 0.6722 to 0.7209 V;
+                                                 sigma 8.1 mV at each corner
+F17      tc_samples                              2.9 to 29.7, 2.4 to 32.8, 3.3
+                                                 to 34.0 ppm/C
+F11      psrr_100k                               59.9, 60.2, 58.0 dB
+F18      psrr_band                               57.4, 57.7, 55.0 dB (worst)
+F19      a1_pm                                   66.9, 64.8, 67.8 deg
+F20      a2_pm                                   60.8, 63.3, 60.1 deg
+F23      span, step_min, step_max                84.8 mV, 2.72 to 2.74 mV
+F12      vreg_excess, vreg_excess_slow           at most 2.1 and 4.1 mV
+=======  ======================================  ==============================
+
+The own row of F16 is met at every corner, and the one of F17 with 1 ppm/C
+to spare at ff_hot, where the worst sample sits. The nominal TC after trim is
+2.7, 4.3 and 5.5 ppm/C. ``make crossings`` was run again on the extracted
+core, and every crossing row is met (crossings record). The
+brownout rows of F8 stay open, with vreg_peak_brownout at 1.528 V at tt.

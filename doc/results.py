@@ -35,6 +35,25 @@ def rows_of(config):
     return rows
 
 
+def extracted_cells(config):
+    """Cells that the configuration simulates from a layout, with what it includes."""
+    data = tomllib.loads((ROOT / config).read_text())
+    cells = []
+    for included in [data.get("include")] if data.get("include") else []:
+        cells += extracted_cells(included)
+    cells += [entry["name"] for entry in data.get("cell", []) if entry.get("extracted") or entry.get("layout")]
+    return cells
+
+
+def netlist_label(labels, extracted):
+    """signoff calls a run schematic while any cell in it is one; name the extracted cells too."""
+    if not labels:
+        return "-"
+    if extracted and labels == ["schematic"]:
+        return f"{', '.join(extracted)} extracted, rest schematic"
+    return ", ".join(labels)
+
+
 def read_values(path):
     values = {}
     try:
@@ -82,6 +101,7 @@ def cell(points, unit):
 def table(config, spec_folder):
     values = read_values(spec_folder / "values.csv")
     verdicts = read_table(spec_folder / "table.md")
+    extracted = extracted_cells(config)
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for name, about, unit in rows_of(config):
@@ -89,13 +109,15 @@ def table(config, spec_folder):
         points = values.get(name, {})
         netlists = sorted({netlist for corner in points.values() for _, netlist in corner})
         cells = [cell(points.get(corner, []), unit) for corner in CORNERS]
-        lines.append(f"| {name} | {limit} | {' | '.join(cells)} | {unit} | {', '.join(netlists) or '-'} | {status} |")
+        lines.append(f"| {name} | {limit} | {' | '.join(cells)} | {unit} | {netlist_label(netlists, extracted)} | {status} |")
     return "\n".join(lines)
 
 
 def main():
     config = sys.argv[1] if len(sys.argv) > 1 else "signoff/mambra.toml"
     spec_folder = ROOT / "build" / "signoff" / Path(config).stem / "spec"
+    if len(sys.argv) > 2:
+        spec_folder = Path(sys.argv[2])
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:

@@ -49,14 +49,19 @@ def sweep_lines(name, stop):
     ]
 
 
-def trimmed_sweep(setup, code):
+def trimmed_sweep(setup, code, sweep_vdd=None):
+    """VREF, nout and ntap from -40 to 125 C at one code, trimmed at 27 C and 3.3 V.
+
+    The sweeps run at the corner's supply unless sweep_vdd is given.
+    """
+    sweep_vdd = setup["vdd"] if sweep_vdd is None else sweep_vdd
     state = power_up_state(setup, code, vdd=TRIM_VDD, temp=TRIM_TEMP)
     lines = seed_lines(state) + [
         ".control",
         "op",
         "let trimmed = v(vref)",
         'echo "RESULT vref_trim $&trimmed"',
-        f"alter vsupply dc = {setup['vdd']:g}",
+        f"alter vsupply dc = {sweep_vdd:g}",
     ]
     for name, stop in zip(("hot", "cold"), SWEEP_ENDS):
         lines += sweep_lines(name, stop)

@@ -18,18 +18,22 @@ class SimulationError(RuntimeError):
     pass
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, osdi=()):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", POWER_UP_OP]
     lines += [f"osdi {kit / name}" for name in OSDI]
+    lines += [f"osdi {Path(path).resolve()}" for path in osdi]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck_text, folder, name, timeout=1800):
-    """Run one deck in folder and return the RESULT name value pairs it printed."""
+def run(deck_text, folder, name, timeout=1800, osdi=()):
+    """Run one deck in folder and return the RESULT name value pairs it printed.
+
+    osdi lists compiled Verilog-A models to load besides the kit's.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, osdi)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)

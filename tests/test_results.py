@@ -62,3 +62,13 @@ def test_missing_files_fail(tmp_path):
         results.read_values(tmp_path / "none.csv")
     with pytest.raises(results.ResultsError):
         results.read_table(tmp_path / "none.md")
+
+
+def test_netlist_label_names_the_extracted_cells():
+    assert results.netlist_label(["schematic"], ["mambra_core"]) == "mambra_core extracted, rest schematic"
+    assert results.netlist_label(["schematic"], []) == "schematic"
+    assert results.netlist_label([], ["mambra_core"]) == "-"
+
+
+def test_extracted_cells_of_the_main_configuration():
+    assert results.extracted_cells("signoff/mambra.toml") == ["mambra_core"]

@@ -1,0 +1,247 @@
+# ------------------------------------------------------------------------------
+# bench_model.py  model fit from block runs, against the circuit
+# ------------------------------------------------------------------------------
+import importlib.util
+import math
+import shutil
+import subprocess
+
+from . import bench, spice, trim
+from .bench_trim import READ_CODES, TRIM_VDD, pwl_excess, read_codes, trimmed_sweep
+from .fixture import RUNNING_VREF, dut, power_up_state, seed_lines
+from .trim import code_bits
+
+FIT_CODES = (8, 16, 24)
+SWEEP_START = 25
+SWEEP_ENDS = (125, -40)
+SWEEP_STEP = 5
+AC_SWEEP = "ac dec 10 10 10meg"
+CORE_RAIL_V = 1.25
+CORE_BIAS_A = 2e-6
+MODEL_SOURCE = bench.ROOT / "model" / "mambra.va"
+FIT_SOURCE = bench.ROOT / "model" / "fit.py"
+
+
+def load_fit():
+    if not FIT_SOURCE.is_file():
+        raise bench.BenchError(f"{FIT_SOURCE} is missing")
+    spec = importlib.util.spec_from_file_location("mambra_fit", FIT_SOURCE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+def pins(code, vdig):
+    lines = []
+    for bit, level in enumerate(code_bits(code)):
+        lines.append(f"vtrim{bit} pin{bit} 0 dc {level * vdig:g}")
+        lines.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
+    return lines
+
+
+def sweep_lines(name, probes):
+    """DC temperature sweeps from 25 C up and down, each probe echoed per point."""
+    lines = []
+    for direction, stop in zip(("up", "down"), SWEEP_ENDS):
+        step = SWEEP_STEP if stop > SWEEP_START else -SWEEP_STEP
+        lines += [f"dc temp {SWEEP_START} {stop} {step}", "let count = length(v(vref))", "let index = 0",
+                  "while index < count", f"  let t = {SWEEP_START} + {step} * index",
+                  f'  echo "RESULT {name}_{direction}_temp_$&index $&t"']
+        for label, vector in probes.items():
+            lines += [f"  let p = {vector}[index]", f'  echo "RESULT {name}_{direction}_{label}_$&index $&p"']
+        lines += ["  let index = index + 1", "end"]
+    return lines
+
+
+def sweep_points(results, name, labels):
+    """{temp: {label: value}} from the echoed sweeps, both directions merged."""
+    points = {}
+    for direction, stop in zip(("up", "down"), SWEEP_ENDS):
+        expected = abs(stop - SWEEP_START) // SWEEP_STEP + 1
+        count = sum(1 for key in results if key.startswith(f"{name}_{direction}_temp_"))
+        if count != expected:
+            raise bench.BenchError(f"{name} sweep {direction} gave {count} points, expected {expected}")
+        for index in range(count):
+            temp = results[f"{name}_{direction}_temp_{index}"]
+            points[temp] = {label: results[f"{name}_{direction}_{label}_{index}"] for label in labels}
+    return points
+
+
+def core_alone(setup, code, with_ac):
+    """The core on a fixed rail and bias current: VREF, nout and ntap over temperature."""
+    lines = [
+        "vrail rail 0 dc {rail:g} ac {ac:g}".format(rail=CORE_RAIL_V, ac=1 if with_ac else 0),
+        "rrail rail vreg 10",
+        f"ibias 0 ibin dc {CORE_BIAS_A:g}",
+        "rbias ibin iota 1k",
+        "cload vref 0 2p",
+        *pins(code, setup["vdig"]),
+        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
+        ".control",
+        "op",
+        "let started = v(vref)",
+        'echo "RESULT started $&started"',
+    ]
+    if with_ac:
+        lines += [AC_SWEEP] + ac_lines("core", "v(xcore.nout)", "v(vreg)") + ["op"]
+    probes = {"vref": "v(vref)", "nout": "v(xcore.nout)", "ntap": "v(xcore.ntap)"}
+    lines += sweep_lines("core", probes) + [".endc"]
+    text = bench.deck(f"Mambra core alone at code {code}", setup["header"], setup["cells"], "\n".join(lines),
+                      temp=SWEEP_START)
+    results = spice.run(text, setup["folder"], f"core_code{code}")
+    if results["started"] < RUNNING_VREF:
+        raise bench.BenchError(f"core alone at code {code}: not started (vref {results['started']:.3f} V)")
+    return results, sweep_points(results, "core", probes)
+
+
+def ac_lines(name, output, reference):
+    """Echo the complex ratio output / reference at every frequency of the last AC run."""
+    return [
+        "let count = length(frequency)",
+        "let index = 0",
+        "while index < count",
+        "  let f = real(frequency[index])",
+        f"  let g = {output}[index] / {reference}[index]",
+        "  let a = real(g)",
+        "  let b = imag(g)",
+        f'  echo "RESULT {name}_f_$&index $&f"',
+        f'  echo "RESULT {name}_re_$&index $&a"',
+        f'  echo "RESULT {name}_im_$&index $&b"',
+        "  let index = index + 1",
+        "end",
+    ]
+
+
+def ac_points(results, name):
+    count = sum(1 for key in results if key.startswith(f"{name}_f_"))
+    if count < 10:
+        raise bench.BenchError(f"{name} AC run gave {count} points")
+    return [(results[f"{name}_f_{i}"], complex(results[f"{name}_re_{i}"], results[f"{name}_im_{i}"]))
+            for i in range(count)]
+
+
+def circuit_rejection(setup):
+    """Whole circuit at the corner, ripple on vdd: VREG over VDD, and VREF over VDD."""
+    state = power_up_state(setup, trim.CODE_NOMINAL)
+    lines = seed_lines(state) + [".control", "op", "let started = v(vref)", 'echo "RESULT started $&started"',
+                                 AC_SWEEP]
+    lines += ac_lines("ldo", "v(xdut.vreg)", "v(vdd)") + ac_lines("chip", "v(vref)", "v(supply)") + [".endc"]
+    body = dut(setup["vdd"], trim.CODE_NOMINAL, setup["vdig"], vdd_ac=1) + "\n".join(lines)
+    text = bench.deck("Mambra supply rejection for the model", setup["header"], setup["cells"], body)
+    results = spice.run(text, setup["folder"], "rejection")
+    if results["started"] < RUNNING_VREF:
+        raise bench.BenchError(f"rejection run: circuit not started (vref {results['started']:.3f} V)")
+    return ac_points(results, "ldo"), ac_points(results, "chip")
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+def compile_model(folder):
+    compiler = shutil.which("openvaf")
+    if compiler is None:
+        raise bench.BenchError("openvaf is not on PATH")
+    if not MODEL_SOURCE.is_file():
+        raise bench.BenchError(f"{MODEL_SOURCE} is missing")
+    target = folder / "mambra.osdi"
+    done = subprocess.run([compiler, str(MODEL_SOURCE), "-o", str(target)], capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.is_file():
+        raise bench.BenchError(f"openvaf failed on {MODEL_SOURCE}, see {folder / 'openvaf.log'}")
+    return target
+
+
+def model_deck(params, code, vdd, vdig, temp, body):
+    values = " ".join(f"{name}={value:.10g}" for name, value in sorted(params.items()))
+    lines = [
+        f"Mambra model at code {code}",
+        f".temp {temp:g}",
+        f"vsupply supply 0 dc {vdd:g} ac 1",
+        "rsupply supply vdd 0.5",
+        "cload vref 0 2p",
+        *pins(code, vdig),
+        "nmodel vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra_model",
+        f".model mambra_model mambra {values}",
+        ".control",
+        *body,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def model_sweep(setup, osdi, params, code):
+    body = ["op"] + sweep_lines("model", {"vref": "v(vref)"})
+    text = model_deck(params, code, TRIM_VDD, setup["vdig"], SWEEP_START, body)
+    results = spice.run(text, setup["folder"], f"model_code{code}", osdi=(osdi,))
+    return {temp: point["vref"] for temp, point in sweep_points(results, "model", ("vref",)).items()}
+
+
+def model_rejection(setup, osdi, params):
+    body = ["op", AC_SWEEP] + ac_lines("model", "v(vref)", "v(supply)")
+    text = model_deck(params, trim.CODE_NOMINAL, setup["vdd"], setup["vdig"], setup["temp"], body)
+    return ac_points(spice.run(text, setup["folder"], "model_rejection", osdi=(osdi,)), "model")
+
+
+def rejection_db(points, frequency):
+    """-20 log10 |gain| at one frequency, interpolated in log frequency."""
+    for (f_low, g_low), (f_high, g_high) in zip(points, points[1:]):
+        if f_low <= frequency <= f_high:
+            share = math.log(frequency / f_low) / math.log(f_high / f_low)
+            db_low, db_high = -20 * math.log10(abs(g_low)), -20 * math.log10(abs(g_high))
+            return db_low + share * (db_high - db_low)
+    raise bench.BenchError(f"{frequency:g} Hz lies outside the AC run")
+
+
+# ------------------------------------------------------------------------------
+# Fit, model and circuit
+# ------------------------------------------------------------------------------
+def main():
+    setup = bench.corner()
+    fit = load_fit()
+
+    vref_by_code, pwl = {}, []
+    ldo_points, chip_points = circuit_rejection(setup)
+    for code in FIT_CODES:
+        results, points = core_alone(setup, code, with_ac=code == trim.CODE_NOMINAL)
+        temps = sorted(points)
+        vref_by_code[code] = [(temp, points[temp]["vref"]) for temp in temps]
+        if code == trim.CODE_NOMINAL:
+            core_points = ac_points(results, "core")
+            excess = pwl_excess([points[t]["nout"] for t in temps], [points[t]["ntap"] for t in temps])
+            pwl = list(zip(temps, excess))
+    params = fit.fit_core(vref_by_code, pwl)
+    params.update(fit.fit_psrr(ldo_points, core_points))
+
+    osdi = compile_model(setup["folder"])
+    readings = read_codes(setup)
+    code_a, code_b = READ_CODES
+    code, _, _ = trim.pick_code(code_a, readings[f"vref_{code_a}"], code_b, readings[f"vref_{code_b}"])
+
+    errors = []
+    for use in sorted({trim.CODE_NOMINAL, code}):
+        _, temps, vref, _, _ = trimmed_sweep(setup, use, sweep_vdd=TRIM_VDD)
+        model = model_sweep(setup, osdi, params, use)
+        missing = [temp for temp in temps if temp not in model]
+        if missing:
+            raise bench.BenchError(f"model sweep lacks {missing} C")
+        errors += [abs(model[temp] - value) for temp, value in zip(temps, vref)]
+
+    model_points = model_rejection(setup, osdi, params)
+    figures = {
+        "err_mv": max(errors) * 1e3,
+        "trim_code": code,
+        "model_psrr_1k_db": rejection_db(model_points, 1e3),
+        "circuit_psrr_1k_db": rejection_db(chip_points, 1e3),
+        "model_psrr_100k_db": rejection_db(model_points, 1e5),
+        "circuit_psrr_100k_db": rejection_db(chip_points, 1e5),
+    }
+    figures.update({f"param_{name}": value for name, value in sorted(params.items())})
+    bench.report(figures)
+
+
+if __name__ == "__main__":
+    bench.main_wrapper(main)
