@@ -18,6 +18,9 @@ SWEEP_STEP = 5
 AC_SWEEP = "ac dec 10 10 10meg"
 CORE_RAIL_V = 1.25
 CORE_BIAS_A = 2e-6
+BIAS_STEP_A = 0.5e-6
+RAIL_STEP_V = 0.05
+LOAD_F = 2e-12
 MODEL_SOURCE = bench.ROOT / "model" / "mambra.va"
 FIT_SOURCE = bench.ROOT / "model" / "fit.py"
 
@@ -70,12 +73,13 @@ def sweep_points(results, name, labels):
     return points
 
 
-def core_alone(setup, code, with_ac):
+def core_alone(setup, code, with_ac=False, rail=CORE_RAIL_V, bias=CORE_BIAS_A, name=None):
     """The core on a fixed rail and bias current: VREF, nout and ntap over temperature."""
+    name = name or f"core_code{code}"
     lines = [
-        "vrail rail 0 dc {rail:g} ac {ac:g}".format(rail=CORE_RAIL_V, ac=1 if with_ac else 0),
+        f"vrail rail 0 dc {rail:g} ac {1 if with_ac else 0}",
         "rrail rail vreg 10",
-        f"ibias 0 ibin dc {CORE_BIAS_A:g}",
+        f"ibias 0 ibin dc {bias:g}",
         "rbias ibin iota 1k",
         "cload vref 0 2p",
         *pins(code, setup["vdig"]),
@@ -91,10 +95,40 @@ def core_alone(setup, code, with_ac):
     lines += sweep_lines("core", probes) + [".endc"]
     text = bench.deck(f"Mambra core alone at code {code}", setup["header"], setup["cells"], "\n".join(lines),
                       temp=SWEEP_START)
-    results = spice.run(text, setup["folder"], f"core_code{code}")
+    results = spice.run(text, setup["folder"], name)
     if results["started"] < RUNNING_VREF:
         raise bench.BenchError(f"core alone at code {code}: not started (vref {results['started']:.3f} V)")
     return results, sweep_points(results, "core", probes)
+
+
+def supply_blocks(setup):
+    """Bias and pre-regulator at 3.3 V, loaded by the core: iota current and VREG over temperature.
+
+    The blocks are placed as in mambra, with an ammeter between the bias output
+    and the core's iota diodes.
+    """
+    lines = [
+        f"vsupply supply 0 dc {TRIM_VDD:g}",
+        "rsupply supply vdd 0.5",
+        "cload vref 0 2p",
+        *pins(trim.CODE_NOMINAL, setup["vdig"]),
+        "xbias vdd 0 vref_ldo vbp iota_out bias_ok mambra_bias",
+        "xldo vdd 0 vref_ldo vbp bias_ok vreg mambra_ldo",
+        "viota iota_out iota dc 0",
+        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
+        ".control",
+        "op",
+        "let started = v(vref)",
+        'echo "RESULT started $&started"',
+    ]
+    probes = {"vref": "v(vref)", "iota": "i(viota)", "vreg": "v(vreg)"}
+    lines += sweep_lines("blocks", probes) + [".endc"]
+    text = bench.deck("Mambra bias and pre-regulator for the model", setup["header"], setup["cells"],
+                      "\n".join(lines), temp=SWEEP_START, vdd=TRIM_VDD)
+    results = spice.run(text, setup["folder"], "supply_blocks")
+    if results["started"] < RUNNING_VREF:
+        raise bench.BenchError(f"supply blocks: core not started (vref {results['started']:.3f} V)")
+    return sweep_points(results, "blocks", probes)
 
 
 def ac_lines(name, output, reference):
@@ -203,8 +237,8 @@ def main():
     setup = bench.corner()
     fit = load_fit()
 
-    vref_by_code, pwl = {}, []
-    ldo_points, chip_points = circuit_rejection(setup)
+    # core alone: three codes, then the bias current and the rail moved
+    vref_by_code, pwl, core_points = {}, [], None
     for code in FIT_CODES:
         results, points = core_alone(setup, code, with_ac=code == trim.CODE_NOMINAL)
         temps = sorted(points)
@@ -213,14 +247,27 @@ def main():
             core_points = ac_points(results, "core")
             excess = pwl_excess([points[t]["nout"] for t in temps], [points[t]["ntap"] for t in temps])
             pwl = list(zip(temps, excess))
-    params = fit.fit_core(vref_by_code, pwl)
-    params.update(fit.fit_psrr(ldo_points, core_points))
+    nominal = dict(vref_by_code[trim.CODE_NOMINAL])
+    _, more_bias = core_alone(setup, trim.CODE_NOMINAL, bias=CORE_BIAS_A + BIAS_STEP_A, name="core_bias")
+    _, more_rail = core_alone(setup, trim.CODE_NOMINAL, rail=CORE_RAIL_V + RAIL_STEP_V, name="core_rail")
+    kiota = [(t, (more_bias[t]["vref"] - nominal[t]) / BIAS_STEP_A) for t in sorted(nominal)]
+    krail = [(t, (more_rail[t]["vref"] - nominal[t]) / RAIL_STEP_V) for t in sorted(nominal)]
 
+    # bias and pre-regulator, as the chip feeds the core
+    supply = supply_blocks(setup)
+    iota = [(t, supply[t]["iota"]) for t in sorted(supply)]
+    vreg = [(t, supply[t]["vreg"]) for t in sorted(supply)]
+    ldo_points, chip_points = circuit_rejection(setup)
+
+    params = fit.fit_core(vref_by_code, pwl)
+    params.update(fit.fit_bias_terms(iota, vreg, kiota, krail, CORE_BIAS_A, CORE_RAIL_V))
+    params.update(fit.fit_psrr(ldo_points, core_points, load_capacitance=LOAD_F))
+
+    # model against the whole circuit at code 16 and at the trimmed code
     osdi = compile_model(setup["folder"])
     readings = read_codes(setup)
     code_a, code_b = READ_CODES
     code, _, _ = trim.pick_code(code_a, readings[f"vref_{code_a}"], code_b, readings[f"vref_{code_b}"])
-
     errors = []
     for use in sorted({trim.CODE_NOMINAL, code}):
         _, temps, vref, _, _ = trimmed_sweep(setup, use, sweep_vdd=TRIM_VDD)
@@ -234,6 +281,7 @@ def main():
     figures = {
         "err_mv": max(errors) * 1e3,
         "trim_code": code,
+        "t_break_c": params["pwl_tbreak"],
         "model_psrr_1k_db": rejection_db(model_points, 1e3),
         "circuit_psrr_1k_db": rejection_db(chip_points, 1e3),
         "model_psrr_100k_db": rejection_db(model_points, 1e5),

@@ -30,6 +30,18 @@ DC_DEFAULTS = {
     "pwl_tbreak": 39.7,
     "pwl_slope": 1.0e-5,
     "pwl_width": 2.04,
+    "iota_ref": 2e-6,
+    "iota0": 2e-6,
+    "iota_tc": 0.0,
+    "iota_tc2": 0.0,
+    "kiota0": 0.0,
+    "kiota_tc": 0.0,
+    "kiota_tc2": 0.0,
+    "vreg_ref": 1.25,
+    "vreg0": 1.25,
+    "vreg_tc": 0.0,
+    "vreg_tc2": 0.0,
+    "krail": 0.0,
 }
 PIN_DEFAULTS = {"trim_vth": 0.6, "trim_width": 0.02}
 OUTPUT_DEFAULTS = {"r_core": 109.4e3, "r_filt": 500e3, "c_filt": 10e-12}
@@ -105,7 +117,13 @@ def model_vref(params, temp_c, code):
     vctat = p["ctat_gain"] * vbe
     # PWL: R4 times a current that turns on smoothly above pwl_tbreak
     vpwl = p["pwl_slope"] * p["pwl_width"] * softplus((tk - KELVIN - p["pwl_tbreak"]) / p["pwl_width"])
-    return vptat + vctat + vpwl
+    # bias current and rail of the chip against those of the core-alone runs
+    dt = tk - t0
+    iota = p["iota0"] + p["iota_tc"] * dt + p["iota_tc2"] * dt ** 2
+    kiota = p["kiota0"] + p["kiota_tc"] * dt + p["kiota_tc2"] * dt ** 2
+    vreg = p["vreg0"] + p["vreg_tc"] * dt + p["vreg_tc2"] * dt ** 2
+    vbias = kiota * (iota - p["iota_ref"]) + p["krail"] * (vreg - p["vreg_ref"])
+    return vptat + vctat + vpwl + vbias
 
 
 def model_pwl(params, temp_c):
@@ -268,6 +286,39 @@ def fit_core(vref_by_code, pwl=None):
     return p
 
 
+def quadratic(points, name, tref, low, high):
+    """Coefficients a0, a1, a2 of a0 + a1 dT + a2 dT^2 through (temp_c, value) points."""
+    temp_c, value = as_points(points, name, low, high)
+    coefficients = np.polyfit(temp_c - tref, value, 2)
+    residual = value - np.polyval(coefficients, temp_c - tref)
+    span = float(np.max(value) - np.min(value))
+    worst = float(np.max(np.abs(residual)))
+    if not math.isfinite(worst) or worst > 0.05 * span + 1e-3 * float(np.max(np.abs(value))):
+        raise FitError(f"{name} is not a quadratic in temperature (residual {worst:.4g})")
+    return [float(c) for c in coefficients[::-1]]
+
+
+def fit_bias_terms(iota_points, vreg_points, kiota_points, krail_points, iota_ref, vreg_ref):
+    """Parameters of the bias-current and rail terms from block runs against temperature.
+
+    iota_points and vreg_points are the bias current (A) and the rail (V) that the
+    bias and the pre-regulator give the core; kiota_points and krail_points are
+    the core's VREF sensitivity to its bias current (V/A) and to its rail (V/V),
+    from core-alone runs around iota_ref and vreg_ref.
+    """
+    tref = DC_DEFAULTS["tref"]
+    iota = quadratic(iota_points, "bias current", tref, 0.1e-6, 20e-6)
+    kiota = quadratic(kiota_points, "bias current sensitivity", tref, -1e5, 1e5)
+    vreg = quadratic(vreg_points, "rail", tref, 0.8, 2.0)
+    _, krail_v = as_points(krail_points, "rail sensitivity", -1.0, 1.0)
+    return {
+        "iota_ref": float(iota_ref), "iota0": iota[0], "iota_tc": iota[1], "iota_tc2": iota[2],
+        "kiota0": kiota[0], "kiota_tc": kiota[1], "kiota_tc2": kiota[2],
+        "vreg_ref": float(vreg_ref), "vreg0": vreg[0], "vreg_tc": vreg[1], "vreg_tc2": vreg[2],
+        "krail": float(np.mean(krail_v)),
+    }
+
+
 # ------------------------------------------------------------------------------
 # Supply rejection
 # ------------------------------------------------------------------------------
@@ -391,6 +442,7 @@ def vector_fit(frequency, gain, order, what):
     start = np.geomspace(frequency[0], frequency[-1], order // 2) * 2 * np.pi / scale
     poles = [complex(-beta / 100, beta) for beta in start]
     error = math.inf
+    best = None
     for _ in range(RELOCATIONS):
         basis = partial_basis(s, poles)
         size = basis.shape[1]
@@ -402,10 +454,16 @@ def vector_fit(frequency, gain, order, what):
         basis = np.hstack([partial_basis(s, poles), np.ones((len(s), 1))])
         solution = stacked_lstsq(basis * weight[:, None], gain * weight)
         last, error = error, float(np.sqrt(np.mean(np.abs(basis @ solution / gain - 1) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, poles, solution)
         if abs(last - error) <= 1e-6 * error + 1e-13:
             break
     else:
-        raise FitError(f"{what}: rational fit did not settle in {RELOCATIONS} pole relocations")
+        # Relocation can cycle between near-equal pole sets; the best of them is
+        # kept, and the caller's residual bound decides whether it will do.
+        error, poles, solution = best
+    if not math.isfinite(error):
+        raise FitError(f"{what}: rational fit gave no finite solution")
 
     residues, direct = solution[:-1], solution[-1]
     a, b = state_matrices(poles)

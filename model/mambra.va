@@ -37,6 +37,21 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
     parameter real pwl_slope = 1.0e-5;                       // V/K on R4 well above the breakpoint
     parameter real pwl_width = 2.04 from (0:inf);            // K, smoothness of the turn-on
 
+    // bias current and rail that the chip gives the core, against the 2 uA and
+    // 1.25 V of the core-alone runs, and the core's sensitivity to each
+    parameter real iota_ref = 2e-6 from (0:inf);             // A
+    parameter real iota0 = 2e-6;                             // A at tref
+    parameter real iota_tc = 0.0;                            // A/K
+    parameter real iota_tc2 = 0.0;                           // A/K^2
+    parameter real kiota0 = 0.0;                             // V/A at tref
+    parameter real kiota_tc = 0.0;                           // V/A/K
+    parameter real kiota_tc2 = 0.0;                          // V/A/K^2
+    parameter real vreg_ref = 1.25 from (0:inf);             // V
+    parameter real vreg0 = 1.25;                             // V at tref
+    parameter real vreg_tc = 0.0;                            // V/K
+    parameter real vreg_tc2 = 0.0;                           // V/K^2
+    parameter real krail = 0.0;                              // V/V
+
     // trim pins, 1.2 V CMOS levels
     parameter real trim_vth = 0.6;                           // V
     parameter real trim_width = 0.02 from (0:inf);           // V
@@ -88,6 +103,7 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
     endfunction
 
     real tk, t0, vt, code, share, dvbe, vptat, vbe, vctat, xpwl, vpwl, vdc;
+    real dt, iota, kiota, vreg, vbias;
     real y, tau;
 
     analog begin
@@ -118,7 +134,14 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
         else
             vpwl = pwl_slope * pwl_width * ln(1 + exp(xpwl));
 
-        vdc = vptat + vctat + vpwl;
+        // bias current and rail of the chip against those of the core-alone runs
+        dt = tk - t0;
+        iota = iota0 + iota_tc * dt + iota_tc2 * dt * dt;
+        kiota = kiota0 + kiota_tc * dt + kiota_tc2 * dt * dt;
+        vreg = vreg0 + vreg_tc * dt + vreg_tc2 * dt * dt;
+        vbias = kiota * (iota - iota_ref) + krail * (vreg - vreg_ref);
+
+        vdc = vptat + vctat + vpwl + vbias;
 
         // supply ripple through the pre-regulator and the core
         y = V(vdd, vss) - vdd_nom;

@@ -288,7 +288,8 @@ def test_response_beyond_the_order():
         fit.fit_psrr(ldo, core)
 
 
-def test_rational_fit_that_does_not_settle(monkeypatch):
+def test_unsettled_rational_fit_still_meets_the_residual_bound(monkeypatch):
     monkeypatch.setattr(fit, "RELOCATIONS", 1)
-    with pytest.raises(fit.FitError, match="ldo: rational fit did not settle in 1 pole relocations"):
+    monkeypatch.setattr(fit, "PSRR_RESIDUAL_DB", 1e-9)
+    with pytest.raises(fit.FitError, match="ldo: fit of order 8 misses by"):
         fit.fit_psrr(*synthetic_blocks(fit.PSRR_DEFAULTS))
