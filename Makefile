@@ -12,7 +12,7 @@ MERGED  := build/extracted/mambra_core.merged.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us crossings clean
+.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us crossings trim-yield clean
 
 all: check
 
@@ -26,6 +26,7 @@ help:
 	@echo "make rules          own LU.b and wide-metal measurement on the core GDS"
 	@echo "make npn-pair       npn pair against temperature at three corners (record)"
 	@echo "make ramp-1us       1 us supply ramp at ss_cold and ff_hot (record)"
+	@echo "make trim-yield     trim procedure on the model over 20,000 parts a corner (record)"
 	@echo "make crossings      shortest benches at the crossings of the ranges (record)"
 	@echo "make clean          remove build/"
 
@@ -95,6 +96,13 @@ crossings: extract
 	@echo "# make crossings (signoff sim benches/crossings.toml oppoint rail psrr startup core_loop ldo_loop), extracted core, run on $$(date -u +%F)" > $(RECORDS)/crossings.txt
 	signoff sim benches/crossings.toml oppoint rail psrr startup core_loop ldo_loop \
 	  -j $(JOBS) --out build/crossings 2>&1 | tee -a $(RECORDS)/crossings.txt
+
+# trim procedure on the model over a large population, outside CI
+trim-yield: extract
+	@mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) model trim -j $(JOBS) --out build/yield > build/yield.log 2>&1 || (tail -20 build/yield.log; exit 1)
+	@echo "# make trim-yield (signoff sim signoff/mambra.toml model trim, then python3 -m mambra.trim_yield), model fitted at each corner, run on $$(date -u +%F)" > $(RECORDS)/trim_yield.txt
+	$(PYTHON) -m mambra.trim_yield build/yield | tee -a $(RECORDS)/trim_yield.txt
 
 clean:
 	rm -rf build

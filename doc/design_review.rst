@@ -475,3 +475,35 @@ to spare at ff_hot, where the worst sample sits. The nominal TC after trim is
 2.7, 4.3 and 5.5 ppm/C. ``make crossings`` was run again on the extracted
 core, and every crossing row is met (crossings record). The
 brownout rows of F8 stay open, with vreg_peak_brownout at 1.528 V at tt.
+
+11 Finding of the model's block runs
+====================================
+
+The model bench runs the core alone with its bias current and its rail
+moved, and the bias with an ammeter on iota. Its runs gave one finding, kept
+in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Figure
+   * - M1
+     - VREF moves by 1.7 mV per uA of OTA bias current at 27 C, rising with
+       temperature, so the bias current's own temperature and supply
+       dependence reach VREF. At tt the core alone at 125 C gives 0.6963,
+       0.6977 and 0.6999 V at 1.5, 2 and 3 uA. The supply ripple that reaches
+       VREF through the bias current is -57 dB at 100 kHz, against -53 dB
+       through the pre-regulator (both before the post-filter).
+     - medium
+     - None in this revision; the cause is not isolated yet. The first
+       suspect is the systematic offset of the five-transistor OTAs, whose
+       outputs sit at the gate voltages of the mirrors they drive while their
+       diode loads sit elsewhere. The model carries the path (kiota and the
+       bias network), and the item is open in the pending list.
+     - model bench, parameters kiota0 and bias_reg
+     - kiota0 1729 V/A at tt; model and circuit PSRR within 0.2 dB at tt

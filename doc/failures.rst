@@ -522,3 +522,62 @@ Fix
   50.8 and 51.5 dB (ff_hot) at 2.7 and 3.6 V, near 250 to 280 kHz. With 20 uA
   more load on VREG and the post-filter resistor doubled (scratch decks) the
   band holds 54.4 dB at ff_hot and the phase margin is 82 degrees.
+
+5 Model
+=======
+
+5.1 Core-alone fit missed the whole circuit at 125 C
+----------------------------------------------------
+
+Symptom
+  A model fitted to the core alone (1.25 V rail, 2 uA bias, codes 8, 16 and
+  24) missed the whole circuit's sweep at code 16 by up to 1.06 mV at 125 C
+  (tt), while a fit to the whole circuit's own sweeps came within 26 uV.
+
+Cause
+  The core's VREF depends on its OTA bias current by about 1.7 mV per uA at
+  27 C and 2.4 mV per uA at 125 C, and the bias block's current moves with
+  temperature (design review, M1). The rail matters less: 3.3 mV per V, and
+  VREG moves by 0.1 V from -40 to 125 C.
+
+Fix
+  The model has a bias-current term and a rail term. The bench fits the
+  core's sensitivity to each from core-alone runs with the bias current moved
+  by 0.5 uA and the rail by 50 mV, and the current and rail that the chip
+  gives the core from a run of the bias and the pre-regulator loaded by the
+  core, with an ammeter on iota. The largest error is 0.21, 0.24 and 0.22 mV
+  at tt, ss_cold and ff_hot.
+
+5.2 Supply rejection of the model too high below 1 kHz and near 100 kHz
+-----------------------------------------------------------------------
+
+Symptom
+  With the pre-regulator's rejection times the core's, the model gave 157 dB
+  at 10 Hz against the circuit's 124 dB, and 64.8 dB at 100 kHz against
+  60.6 dB (tt).
+
+Cause
+  Supply ripple also reaches VREF through the bias current into the core,
+  and near 100 kHz that path is as large as the pre-regulator's.
+
+Fix
+  A third network in the model, fitted from the bias current's response to
+  the supply (ammeter on iota) times the core's response to its bias current.
+  At tt the model is within 0.2 dB of the circuit at 1 kHz and 100 kHz; at
+  ss_cold and ff_hot it is within 3 dB.
+
+5.3 Rational fit that did not settle
+------------------------------------
+
+Symptom
+  The fit of the core's rail response stopped with "rational fit did not
+  settle in 100 pole relocations" on the circuit at tt.
+
+Cause
+  Pole relocation can cycle between near-equal pole sets, so the change of
+  the error never falls below its threshold.
+
+Fix
+  The fit keeps the best pole set of the relocations, and the residual bound
+  of 1.5 dB and 10 degrees decides whether it will do, as for a fit that
+  settles.

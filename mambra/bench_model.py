@@ -73,11 +73,11 @@ def sweep_points(results, name, labels):
     return points
 
 
-def core_alone(setup, code, with_ac=False, rail=CORE_RAIL_V, bias=CORE_BIAS_A, name=None):
+def core_alone(setup, code, rail=CORE_RAIL_V, bias=CORE_BIAS_A, name=None):
     """The core on a fixed rail and bias current: VREF, nout and ntap over temperature."""
     name = name or f"core_code{code}"
     lines = [
-        f"vrail rail 0 dc {rail:g} ac {1 if with_ac else 0}",
+        f"vrail rail 0 dc {rail:g}",
         "rrail rail vreg 10",
         f"ibias 0 ibin dc {bias:g}",
         "rbias ibin iota 1k",
@@ -89,8 +89,6 @@ def core_alone(setup, code, with_ac=False, rail=CORE_RAIL_V, bias=CORE_BIAS_A, n
         "let started = v(vref)",
         'echo "RESULT started $&started"',
     ]
-    if with_ac:
-        lines += [AC_SWEEP] + ac_lines("core", "v(xcore.nout)", "v(vreg)") + ["op"]
     probes = {"vref": "v(vref)", "nout": "v(xcore.nout)", "ntap": "v(xcore.ntap)"}
     lines += sweep_lines("core", probes) + [".endc"]
     text = bench.deck(f"Mambra core alone at code {code}", setup["header"], setup["cells"], "\n".join(lines),
@@ -131,14 +129,70 @@ def supply_blocks(setup):
     return sweep_points(results, "blocks", probes)
 
 
+def core_ripple(setup):
+    """The core alone at the corner: nout over ripple on its rail, and over ripple on its bias current."""
+    lines = [
+        f"vrail rail 0 dc {CORE_RAIL_V:g} ac 1",
+        "rrail rail vreg 10",
+        f"ibias 0 ibin dc {CORE_BIAS_A:g} ac 0",
+        "rbias ibin iota 1k",
+        "cload vref 0 2p",
+        *pins(trim.CODE_NOMINAL, setup["vdig"]),
+        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
+        ".control",
+        "op",
+        "let started = v(vref)",
+        'echo "RESULT started $&started"',
+        AC_SWEEP,
+        *ac_lines("rail", "v(xcore.nout)", "v(vreg)"),
+        "alter @vrail[acmag] = 0",
+        "alter @ibias[acmag] = 1",
+        AC_SWEEP,
+        *ac_lines("iota", "v(xcore.nout)", None),
+        ".endc",
+    ]
+    text = bench.deck("Mambra core alone, rail and bias ripple", setup["header"], setup["cells"], "\n".join(lines))
+    results = spice.run(text, setup["folder"], "core_ripple")
+    if results["started"] < RUNNING_VREF:
+        raise bench.BenchError(f"core ripple run: not started (vref {results['started']:.3f} V)")
+    return ac_points(results, "rail"), ac_points(results, "iota")
+
+
+def supply_ripple(setup):
+    """Bias and pre-regulator at the corner, loaded by the core: VREG and iota over ripple on vdd."""
+    lines = [
+        f"vsupply supply 0 dc {setup['vdd']:g} ac 1",
+        "rsupply supply vdd 0.5",
+        "cload vref 0 2p",
+        *pins(trim.CODE_NOMINAL, setup["vdig"]),
+        "xbias vdd 0 vref_ldo vbp iota_out bias_ok mambra_bias",
+        "xldo vdd 0 vref_ldo vbp bias_ok vreg mambra_ldo",
+        "viota iota_out iota dc 0",
+        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
+        ".control",
+        "op",
+        "let started = v(vref)",
+        'echo "RESULT started $&started"',
+        AC_SWEEP,
+        *ac_lines("ldo", "v(vreg)", "v(vdd)"),
+        *ac_lines("bias", "i(viota)", "v(vdd)"),
+        ".endc",
+    ]
+    text = bench.deck("Mambra bias and pre-regulator ripple", setup["header"], setup["cells"], "\n".join(lines))
+    results = spice.run(text, setup["folder"], "supply_ripple")
+    if results["started"] < RUNNING_VREF:
+        raise bench.BenchError(f"supply ripple run: core not started (vref {results['started']:.3f} V)")
+    return ac_points(results, "ldo"), ac_points(results, "bias")
+
+
 def ac_lines(name, output, reference):
-    """Echo the complex ratio output / reference at every frequency of the last AC run."""
+    """Echo output / reference (output alone without one) at every frequency of the last AC run."""
     return [
         "let count = length(frequency)",
         "let index = 0",
         "while index < count",
         "  let f = real(frequency[index])",
-        f"  let g = {output}[index] / {reference}[index]",
+        f"  let g = {output}[index] / {reference}[index]" if reference else f"  let g = {output}[index]",
         "  let a = real(g)",
         "  let b = imag(g)",
         f'  echo "RESULT {name}_f_$&index $&f"',
@@ -158,17 +212,17 @@ def ac_points(results, name):
 
 
 def circuit_rejection(setup):
-    """Whole circuit at the corner, ripple on vdd: VREG over VDD, and VREF over VDD."""
+    """Whole circuit at the corner, ripple on vdd: VREF over VDD."""
     state = power_up_state(setup, trim.CODE_NOMINAL)
     lines = seed_lines(state) + [".control", "op", "let started = v(vref)", 'echo "RESULT started $&started"',
                                  AC_SWEEP]
-    lines += ac_lines("ldo", "v(xdut.vreg)", "v(vdd)") + ac_lines("chip", "v(vref)", "v(supply)") + [".endc"]
+    lines += ac_lines("chip", "v(vref)", "v(supply)") + [".endc"]
     body = dut(setup["vdd"], trim.CODE_NOMINAL, setup["vdig"], vdd_ac=1) + "\n".join(lines)
     text = bench.deck("Mambra supply rejection for the model", setup["header"], setup["cells"], body)
     results = spice.run(text, setup["folder"], "rejection")
     if results["started"] < RUNNING_VREF:
         raise bench.BenchError(f"rejection run: circuit not started (vref {results['started']:.3f} V)")
-    return ac_points(results, "ldo"), ac_points(results, "chip")
+    return ac_points(results, "chip")
 
 
 # ------------------------------------------------------------------------------
@@ -238,13 +292,12 @@ def main():
     fit = load_fit()
 
     # core alone: three codes, then the bias current and the rail moved
-    vref_by_code, pwl, core_points = {}, [], None
+    vref_by_code, pwl = {}, []
     for code in FIT_CODES:
-        results, points = core_alone(setup, code, with_ac=code == trim.CODE_NOMINAL)
+        _, points = core_alone(setup, code)
         temps = sorted(points)
         vref_by_code[code] = [(temp, points[temp]["vref"]) for temp in temps]
         if code == trim.CODE_NOMINAL:
-            core_points = ac_points(results, "core")
             excess = pwl_excess([points[t]["nout"] for t in temps], [points[t]["ntap"] for t in temps])
             pwl = list(zip(temps, excess))
     nominal = dict(vref_by_code[trim.CODE_NOMINAL])
@@ -257,11 +310,16 @@ def main():
     supply = supply_blocks(setup)
     iota = [(t, supply[t]["iota"]) for t in sorted(supply)]
     vreg = [(t, supply[t]["vreg"]) for t in sorted(supply)]
-    ldo_points, chip_points = circuit_rejection(setup)
+
+    # supply ripple: pre-regulator times core, and bias current times core
+    ldo_points, bias_points = supply_ripple(setup)
+    rail_points, iota_points = core_ripple(setup)
+    through_bias = [(f, bias * core) for (f, bias), (_, core) in zip(bias_points, iota_points)]
+    chip_points = circuit_rejection(setup)
 
     params = fit.fit_core(vref_by_code, pwl)
     params.update(fit.fit_bias_terms(iota, vreg, kiota, krail, CORE_BIAS_A, CORE_RAIL_V))
-    params.update(fit.fit_psrr(ldo_points, core_points, load_capacitance=LOAD_F))
+    params.update(fit.fit_psrr(ldo_points, rail_points, load_capacitance=LOAD_F, points_bias=through_bias))
 
     # model against the whole circuit at code 16 and at the trimmed code
     osdi = compile_model(setup["folder"])

@@ -51,6 +51,7 @@ OUTPUT_DEFAULTS = {"r_core": 109.4e3, "r_filt": 500e3, "c_filt": 10e-12}
 # needs six (0.3 dB).
 LDO_SECTIONS = 4
 CORE_SECTIONS = 3
+BIAS_SECTIONS = 3
 PSRR_DEFAULTS = {
     "vdd_nom": 3.3,
     "line_reg": -1.274e-8,
@@ -61,6 +62,10 @@ PSRR_DEFAULTS = {
     "core1_n1": 9.985e-4, "core1_n2": 3.932e-8, "core1_d1": 4.110e-5, "core1_d2": 2.598e-12,
     "core2_n1": -1.213e-6, "core2_n2": -4.072e-14, "core2_d1": 8.843e-7, "core2_d2": 4.199e-13,
     "core3_n1": 2.624e-7, "core3_n2": 2.621e-14, "core3_d1": 4.265e-7, "core3_d2": 5.113e-14,
+    "bias_reg": 0.0,
+    "bias1_n1": 0.0, "bias1_n2": 0.0, "bias1_d1": 1e-6, "bias1_d2": 0.0,
+    "bias2_n1": 0.0, "bias2_n2": 0.0, "bias2_d1": 1e-6, "bias2_d2": 0.0,
+    "bias3_n1": 0.0, "bias3_n2": 0.0, "bias3_d1": 1e-6, "bias3_d2": 0.0,
 }
 DEFAULTS = {**DC_DEFAULTS, **PIN_DEFAULTS, **OUTPUT_DEFAULTS, **PSRR_DEFAULTS}
 
@@ -350,8 +355,9 @@ def model_psrr(params, frequency_hz, load_capacitance=0.0):
     p = {**OUTPUT_DEFAULTS, **PSRR_DEFAULTS, **params}
     s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
     c = p["c_filt"] + load_capacitance
-    return (p["line_reg"] * network(p, "ldo", LDO_SECTIONS, frequency_hz)
-            * network(p, "core", CORE_SECTIONS, frequency_hz) / (1 + s * (p["r_core"] + p["r_filt"]) * c))
+    source = (p["line_reg"] * network(p, "ldo", LDO_SECTIONS, frequency_hz) * network(p, "core", CORE_SECTIONS, frequency_hz)
+              + p["bias_reg"] * network(p, "bias", BIAS_SECTIONS, frequency_hz))
+    return source / (1 + s * (p["r_core"] + p["r_filt"]) * c)
 
 
 def as_response(points, name):
@@ -508,7 +514,7 @@ def fit_block(points, name, block, count, deembed=None):
     return dc_gain, params
 
 
-def fit_psrr(points_ldo, points_core, load_capacitance=0.0):
+def fit_psrr(points_ldo, points_core, load_capacitance=0.0, points_bias=None):
     """Supply network parameters of the Verilog-A module mambra from two AC runs.
 
     points_ldo is [(frequency_hz, VREG/VDD), ...] of the pre-regulator and
@@ -523,4 +529,9 @@ def fit_psrr(points_ldo, points_core, load_capacitance=0.0):
                                        deembed=lambda f: nout_loading({}, f, load_capacitance))
     params.update(core_params)
     params["line_reg"] = ldo_gain * core_gain
+    if points_bias is not None:
+        bias_gain, bias_params = fit_block(points_bias, "bias", "bias", BIAS_SECTIONS,
+                                           deembed=lambda f: nout_loading({}, f, load_capacitance))
+        params.update(bias_params)
+        params["bias_reg"] = bias_gain
     return params

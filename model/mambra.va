@@ -20,6 +20,7 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
     electrical nout;
     electrical lw1, lx1, lw2, lx2, lw3, lx3, lw4, lx4;
     electrical cw1, cx1, cw2, cx2, cw3, cx3;
+    electrical bw1, bx1, bw2, bx2, bw3, bx3;
 
     // DC: PTAT and CTAT currents on R3 + R4, and the PWL current on R4
     parameter real tref = 27.0;                              // C, where dvbe0 and vbe0 hold
@@ -95,6 +96,22 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
     parameter real core3_d1 = 4.265e-7 from (0:inf);
     parameter real core3_d2 = 5.113e-14 from [0:inf);
 
+    // supply ripple on the core's bias current: bias_reg is its share of VREF
+    // over VDD at DC, and three sections shape it
+    parameter real bias_reg = 0.0;                           // V/V
+    parameter real bias1_n1 = 0.0;
+    parameter real bias1_n2 = 0.0;
+    parameter real bias1_d1 = 1e-6 from (0:inf);
+    parameter real bias1_d2 = 0.0 from [0:inf);
+    parameter real bias2_n1 = 0.0;
+    parameter real bias2_n2 = 0.0;
+    parameter real bias2_d1 = 1e-6 from (0:inf);
+    parameter real bias2_d2 = 0.0 from [0:inf);
+    parameter real bias3_n1 = 0.0;
+    parameter real bias3_n2 = 0.0;
+    parameter real bias3_d1 = 1e-6 from (0:inf);
+    parameter real bias3_d2 = 0.0 from [0:inf);
+
     // level of a CMOS input: a logistic step of the given width at the threshold
     analog function real logic;
         input v, vth, width;
@@ -104,7 +121,7 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
 
     real tk, t0, vt, code, share, dvbe, vptat, vbe, vctat, xpwl, vpwl, vdc;
     real dt, iota, kiota, vreg, vbias;
-    real y, tau;
+    real y, tau, ymain;
 
     analog begin
         tk = $temperature;
@@ -152,9 +169,16 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
         `SECTION(cw1, cx1, core1_n1, core1_n2, core1_d1, core1_d2)
         `SECTION(cw2, cx2, core2_n1, core2_n2, core2_d1, core2_d2)
         `SECTION(cw3, cx3, core3_n1, core3_n2, core3_d1, core3_d2)
+        ymain = y;
+
+        // supply ripple through the bias current into the core
+        y = V(vdd, vss) - vdd_nom;
+        `SECTION(bw1, bx1, bias1_n1, bias1_n2, bias1_d1, bias1_d2)
+        `SECTION(bw2, bx2, bias2_n1, bias2_n2, bias2_d1, bias2_d2)
+        `SECTION(bw3, bx3, bias3_n1, bias3_n2, bias3_d1, bias3_d2)
 
         // the core's source behind R3 + R4, then R5 and C5 to vref
-        I(nout, vss) <+ (V(nout, vss) - vdc - line_reg * y) / r_core;
+        I(nout, vss) <+ (V(nout, vss) - vdc - line_reg * ymain - bias_reg * y) / r_core;
         I(nout, vref) <+ V(nout, vref) / r_filt;
         I(vref, vss) <+ c_filt * ddt(V(vref, vss));
     end

@@ -225,11 +225,27 @@ def test_breakpoint_search_that_does_not_converge(monkeypatch):
 def test_psrr_fit_recovers_known_sections():
     known = dict(fit.PSRR_DEFAULTS)
     params = fit.fit_psrr(*synthetic_blocks(known), load_capacitance=LOAD_F)
-    assert set(params) == set(fit.PSRR_DEFAULTS) - {"vdd_nom"}
+    bias_names = {name for name in fit.PSRR_DEFAULTS if name.startswith("bias")}
+    assert set(params) == set(fit.PSRR_DEFAULTS) - {"vdd_nom"} - bias_names
     assert params["line_reg"] == pytest.approx(2.6e-5 * -4.9e-4, rel=1e-6)
     for name in params:
         if name != "line_reg":
             assert params[name] == pytest.approx(known[name], rel=1e-6), name
+
+
+def test_psrr_fit_recovers_the_bias_path():
+    known = dict(fit.PSRR_DEFAULTS)
+    for part in ("n1", "n2", "d1", "d2"):
+        for section in range(1, fit.BIAS_SECTIONS + 1):
+            known[f"bias{section}_{part}"] = known[f"core{section}_{part}"]
+    bias = 3e-6 * fit.network(known, "bias", fit.BIAS_SECTIONS, FREQUENCIES)
+    bias = bias * fit.nout_loading(known, FREQUENCIES, LOAD_F)
+    params = fit.fit_psrr(*synthetic_blocks(known), load_capacitance=LOAD_F,
+                          points_bias=list(zip(FREQUENCIES, bias)))
+    assert params["bias_reg"] == pytest.approx(3e-6, rel=1e-6)
+    expected = fit.model_psrr({**known, "line_reg": 2.6e-5 * -4.9e-4, "bias_reg": 3e-6}, FREQUENCIES, LOAD_F)
+    got = fit.model_psrr(params, FREQUENCIES, LOAD_F)
+    assert np.max(np.abs(20 * np.log10(np.abs(got / expected)))) < 0.01
 
 
 def test_psrr_fit_of_the_circuit_at_tt():

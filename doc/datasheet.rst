@@ -1,0 +1,172 @@
+=======================================
+Mambra 0.700 V bandgap reference macro
+=======================================
+
+1 Description
+=============
+
+Mambra is a 0.700 V bandgap reference hard macro for a power-management chip
+on IHP SG13G2. It runs from a shared 2.7 to 3.6 V rail over -40 to 125 C and
+drives MOS gates only. A supply-independent beta multiplier biases a 1.25 V
+pre-regulator, and the pre-regulator supplies a Banba current-mode core. The
+core sums a PTAT current and a CTAT current in R3 + R4, adds a piecewise-linear
+(PWL) current at the R3/R4 tap above about 40 C, and filters the result with
+500 kOhm and 10 pF. A 5-bit trim of the PTAT weighting sets VREF to 0.700 V
+in steps of about 2.73 mV.
+
+The blocks are connected as shown below.
+
+.. code-block:: text
+
+   vdd --+--> mambra_bias --iota, vref_ldo, vbp, bias_ok--+
+         |                                                |
+         +--> mambra_ldo <--------------------------------+
+                  | vreg (1.25 V)
+                  v
+              mambra_core --> vref (0.700 V)
+                  ^
+            trim4..trim0
+
+Every figure below names the run that made it and its netlist: the core is
+simulated as drawn and extracted (Magic, wiring capacitance, parallel fingers
+merged), and the bias and the pre-regulator are schematics. Model figures
+come from the Verilog-A model.
+
+2 Pins
+======
+
+The pins are listed in the next table.
+
+============  =========  ===============================  ==========================================
+Pin           Direction  Level                            Function
+============  =========  ===============================  ==========================================
+vdd           supply     2.7 to 3.6 V                     shared rail, carries switching ripple
+vss           ground     0 V                              substrate and return
+trim4..trim0  input      1.2 V CMOS, 1.08 to 1.32 V high  PTAT weighting, binary, trim4 the MSB
+vref          output     0.700 V                          reference, about 609 kOhm source resistance
+============  =========  ===============================  ==========================================
+
+3 Operating conditions
+======================
+
+The conditions under which the characteristics hold are given in the next
+table.
+
+=========================  ==================  ====================================
+Condition                  Range               Note
+=========================  ==================  ====================================
+Supply vdd                 2.7 to 3.6 V
+Temperature                -40 to 125 C        junction
+trim pins, high level      1.08 to 1.32 V      static; read by buffers on VREG
+trim pins, low level       0 V
+Load on vref               MOS gates, 2 pF     no DC load
+=========================  ==================  ====================================
+
+Absolute maximum ratings are not given in this revision. The trim pins reach
+gates only, and an open pin is pulled to the level of code 16 (trim4 high,
+the others low). A pin may be driven before vdd is up: the startup bench
+drives trim4 at 1 us of a 10 us supply ramp. The input levels, absolute
+maximum and sequencing of the trim pins remain open in the pending list.
+
+4 Electrical characteristics
+============================
+
+The characteristics are listed in the next table. Minimum and maximum are
+taken over the three corners (tt: 3.3 V, 27 C; ss_cold: ss, 2.7 V, -40 C,
+passives and npn worst case; ff_hot: ff, 3.6 V, 125 C, best case) and, where
+stated, over 30 mismatch samples at each corner. The runs are the fresh-clone
+run of ``signoff run signoff/mambra.toml`` (sign-off), the model bench, the
+noise bench at tt, and ``make trim-yield``.
+
+===============================  ==========================  ========  ========  ========  ======  =======================
+Parameter                        Condition                   Min       Typ       Max       Unit    Run
+===============================  ==========================  ========  ========  ========  ======  =======================
+VREF, untrimmed                  code 16, corners            0.6962    0.6991    0.7015    V       sign-off, startup
+VREF, untrimmed, 3 sigma         code 16, 27 C, samples      0.6722              0.7264    V       sign-off, trim
+VREF, trimmed                    27 C, 3.3 V, samples        0.6986    0.7000    0.7016    V       sign-off, trim
+Trim step                        27 C, 3.3 V                 2.72      2.73      2.74      mV      sign-off, dac
+Trim span                        codes 0 to 31               84.7                84.9      mV      sign-off, dac
+TC, box, after trim              -40 to 125 C, nominal       2.7                 5.5       ppm/C   sign-off, trim
+TC, box, after trim              samples                     2.4                 34.0      ppm/C   sign-off, trim
+TC above 35 ppm/C                20,000 model parts          0.4                 1.4       %       make trim-yield
+PWL breakpoint                   nominal                     36.2      37.9      41.2      C       sign-off, trim
+Line regulation                  2.7 to 3.6 V                                    0.07      mV      sign-off, rail (bound)
+PSRR                             1 kHz                       107.7     110.4               dB      sign-off, psrr
+PSRR                             100 kHz                     58.0      59.9                dB      sign-off, psrr
+PSRR, worst                      100 kHz to 10 MHz           54.9      57.4                dB      sign-off, psrr
+Supply current                   tt                                    53.5                uA      sign-off, startup
+Supply current                   ff_hot                                          73.3      uA      sign-off, startup
+Settling to 1%                   10 us supply ramp           57.4      68.8      85.3      us      sign-off, startup
+VREG                             2.7 to 3.6 V, -40 to 125 C  1.204     1.262     1.324     V       sign-off, rail
+Bias release                     supply ramp of 200 us       2.11      2.16      2.24      V       sign-off, startup_slow
+Output noise                     0.1 to 10 Hz, tt                      31.0                uV rms  noise
+Output noise                     10 Hz to 100 kHz, tt                  71.8                uV rms  noise
+Noise density                    1 kHz, tt                             564                 nV/rtHz noise
+Model error                      -40 to 125 C, 3.3 V                   0.21      0.24      mV      model
+===============================  ==========================  ========  ========  ========  ======  =======================
+
+The noise bench also checks that the kit's rppd resistors make noise: one
+core unit gives 1.00 times the noise of a plain resistor of its value at
+every corner. The sources of the output noise are not broken down here,
+because ngspice's per-device noise summary gave implausible values for the
+kit's Verilog-A devices (every rppd unit alike, wherever it sits).
+
+The supply rejection of a slow dip to 1.8 V is not specified: the bias-ready
+detector does not return to hold, and the restart peaks VREG at 1.528 V at
+tt (open in the pending list).
+
+5 Trim procedure
+================
+
+The trim is set in production test at 27 C and 3.3 V. VREF is read at codes 8
+and 24, the step is taken from the two readings, and the code nearest 0.700 V
+is picked and applied to the pins. The trim bench runs this procedure on every
+mismatch sample, and ``mambra.trim.pick_code`` refuses a missing, garbled or
+out-of-range reading.
+
+The code table is given below; the step is the tt figure of the dac bench.
+
+=====  =========================  ==========================
+Code   trim4..trim0               VREF change from code 16
+=====  =========================  ==========================
+0      00000                      -43.7 mV
+8      01000                      -21.8 mV
+16     10000                      0 (nominal)
+24     11000                      +21.8 mV
+31     11111                      +41.0 mV
+=====  =========================  ==========================
+
+6 Application notes
+===================
+
+vref drives MOS gates only. Its source resistance is about 609 kOhm (R3 + R4
+and the 500 kOhm post-filter), so a DC load of 1 nA moves VREF by about
+0.6 mV, and a switched load couples into the 10 pF filter capacitor.
+
+An open trim pin reads the level of code 16, which gives VREF within the
+untrimmed spread. A trimmed part needs its code held on the pins.
+
+Supply ripple is rejected by at least 54.9 dB from 100 kHz to 10 MHz, where
+switching regulators put their ripple. The rejection near 100 to 300 kHz is
+set by the pre-regulator's loop and by ripple reaching the core through the
+OTA bias current (design review, M1).
+
+7 Curves
+========
+
+Every curve is generated by doc/curves.py from the runs of ``make
+datasheet``; each picture names its run.
+
+.. image:: curve_vref_temp.png
+
+.. image:: curve_vref_temp_samples.png
+
+.. image:: curve_tc_samples.png
+
+.. image:: curve_psrr.png
+
+.. image:: curve_power_up.png
+
+.. image:: curve_vref_code.png
+
+.. image:: mambra_core_layout.png

@@ -116,7 +116,7 @@ The untrimmed sigma is about 8.2 mV, and the mean plus and minus 3 sigma
 stays within 0.670 to 0.730 V at every corner with 2.2 mV to spare at ff_hot.
 After trim the worst sample's TC is 34.0 ppm/C at ff_hot, 1 ppm/C inside
 the 35 ppm/C of the project's own row. The brownout rows of the bias-ready
-detector and the model are open in `signoff/pending`, with their reasons.
+detector are open in `signoff/pending`, with their reasons.
 The design notes give the core ratios and the runs that set them, the design
 review keeps the review findings with the figures that cover them, and the
 failure notes keep each design failure with its cause and fix.
@@ -140,6 +140,38 @@ to the five pins. The trim bench runs this procedure on every mismatch sample,
 reads VREF at the picked code and sweeps the temperature from -40 to 125 C
 for the box-method TC.
 
+### 2.2 Model
+
+model/mambra.va is a Verilog-A model of VREF against temperature, supply and
+trim code with the pins of mambra. It writes VREF as the PTAT share (dVBE
+against code and temperature), the CTAT share (VBE with its curvature), the
+PWL lift above a smooth breakpoint, and the core's sensitivity to the bias
+current and the rail that the chip gives it, behind the output resistance and
+the post-filter. Its supply rejection is three pole-zero networks built from
+ddt: the pre-regulator times the core, and the bias current into the core.
+
+The model bench (`model`) fits every parameter from block runs at the corner
+that it is given: the core alone on a 1.25 V rail and a 2 uA bias at codes 8,
+16 and 24 from -40 to 125 C, the same with the bias current and the rail
+moved, the bias and the pre-regulator loaded by the core, and AC runs of each
+block (model/fit.py, numpy only). It compiles the model with OpenVAF and
+compares it with the whole circuit, extracted core included, at code 16 and
+at the trimmed code at 3.3 V. The table below gives the figures of one run
+(`signoff sim signoff/mambra.toml model`).
+
+| Figure                          | tt     | ss_cold | ff_hot |
+|---------------------------------|--------|---------|--------|
+| largest error of VREF (mV)      | 0.206  | 0.238   | 0.223  |
+| fitted breakpoint (C)           | 39.6   | 41.3    | 39.0   |
+| PSRR at 1 kHz, model (dB)       | 110.3  | 105.1   | 102.5  |
+| PSRR at 1 kHz, circuit (dB)     | 110.4  | 108.1   | 104.7  |
+| PSRR at 100 kHz, model (dB)     | 60.7   | 58.3    | 62.5   |
+| PSRR at 100 kHz, circuit (dB)   | 60.6   | 60.2    | 60.7   |
+
+`make trim-yield` runs the trim procedure on the model over 20,000 parts at
+each corner, drawn so that they repeat the spreads of the 30 mismatch
+samples, and keeps the result in doc/records/ (see the trim yield record).
+
 ## 3 Sign-off
 
 The sign-off tool `signoff` is needed to check this IP. It runs the benches at
@@ -147,9 +179,10 @@ the three corners, with 30 fixed-seed mismatch samples for the trim rows, and
 holds every figure to the specification's limits. The last line of a run is
 its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list, which is the present state. The planted
-faults (the pre-regulator's amplifier input on the wrong divider tap, an
-OTA input drawn with the wrong gate net, and npn rows without their tie
-strips) are part of every run.
+faults (the pre-regulator's amplifier input on the wrong divider tap, the
+PWL sink drawn and netlisted with the first circuit's finger count, which the
+model's fitted breakpoint shows, an OTA input drawn with the wrong gate net,
+and npn rows without their tie strips) are part of every run.
 
 ## 4 Set-up
 
@@ -178,7 +211,8 @@ The project is laid out as shown in the next table.
 |-------------|-------------------------------------------------------------|
 | design/     | one subcircuit a block, and the top level mambra            |
 | benches/    | ngspice decks of the benches, crossings configuration       |
-| mambra/     | trim procedure, box-method TC, loop-gain and command benches |
+| mambra/     | trim procedure, box-method TC, loop-gain and command benches, trim yield |
+| model/      | Verilog-A model and its fit                                 |
 | layout/     | core layout script, its picture, LU.b and wide-metal rules, finger merge of the extraction |
 | signoff/    | configuration, locked limits and the pending list           |
 | tests/      | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
