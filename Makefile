@@ -12,7 +12,7 @@ MERGED  := build/extracted/mambra_core.merged.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us crossings clean
+.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us crossings datasheet clean
 
 all: check
 
@@ -27,6 +27,7 @@ help:
 	@echo "make npn-pair       npn pair against temperature at three corners (record)"
 	@echo "make ramp-1us       1 us supply ramp at ss_cold and ff_hot (record)"
 	@echo "make crossings      shortest benches at the crossings of the ranges (record)"
+	@echo "make datasheet      benches of the datasheet curves at every corner, then doc/curve_*.png"
 	@echo "make clean          remove build/"
 
 # Python packages of the checks, kept out of HOME
@@ -95,6 +96,12 @@ crossings: extract
 	@echo "# make crossings (signoff sim benches/crossings.toml oppoint rail psrr startup core_loop ldo_loop), extracted core, run on $$(date -u +%F)" > $(RECORDS)/crossings.txt
 	signoff sim benches/crossings.toml oppoint rail psrr startup core_loop ldo_loop \
 	  -j $(JOBS) --out build/crossings 2>&1 | tee -a $(RECORDS)/crossings.txt
+
+# Datasheet curves. The trim bench runs its 30 mismatch samples at each corner,
+# so the target takes about 26 minutes with JOBS=3.
+datasheet: extract
+	signoff sim signoff/mambra.toml startup psrr dac trim -j $(JOBS) --out build/datasheet
+	$(PYTHON) doc/curves.py build/datasheet
 
 clean:
 	rm -rf build

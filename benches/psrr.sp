@@ -31,6 +31,10 @@ let started = v(vref)
 set started_v = $&started
 ac dec 20 10 10meg
 
+* response for the datasheet curves, in the run folder
+set filetype=ascii
+write psrr.raw v(vref)
+
 meas ac gain_1k find vdb(vref) at=1k
 meas ac gain_100k find vdb(vref) at=100k
 meas ac gain_1m find vdb(vref) at=1meg

@@ -24,12 +24,16 @@ rtrim4 pin4 trim4 1k
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra
 
 .option method=gear reltol=1e-4
-.save v(vref) v(xdut.vreg) i(vsupply) v(xdut.vref_ldo)
+.save v(vref) v(xdut.vreg) i(vsupply) v(xdut.vref_ldo) v(vdd)
 
 .control
 * A 20 ns step limit: with longer steps the time step collapses where bias_ok
 * releases (see the design failures, section 1.2).
 tran 50n 300u 0 20n
+
+* waveforms for the datasheet curves, in the run folder
+set filetype=ascii
+write startup.raw v(vdd) v(xdut.vreg) v(vref)
 
 * final value and settling
 meas tran vref_v avg v(vref) from=290u to=300u

@@ -15,14 +15,14 @@ def vref_at_codes(setup):
 
 
 def dac_figures(vref):
-    """Span and smallest and largest step in mV, from VREF at codes 0 to 31 in order."""
+    """Span and smallest and largest step in mV, and VREF at every code, from VREF at codes 0 to 31 in order."""
     if len(vref) != len(CODES):
         raise bench.BenchError(f"{len(vref)} readings, expected {len(CODES)}")
     stopped = [code for code, value in zip(CODES, vref) if value < RUNNING_VREF]
     if stopped:
         raise bench.BenchError(f"core not running at codes {stopped}")
     steps = [(high - low) * 1e3 for low, high in zip(vref, vref[1:])]
-    return {
+    figures = {
         "span_mv": (vref[-1] - vref[0]) * 1e3,
         "step_min_mv": min(steps),
         "step_max_mv": max(steps),
@@ -30,6 +30,11 @@ def dac_figures(vref):
         "vref_code16_v": vref[trim.CODE_NOMINAL],
         "vref_code31_v": vref[-1],
     }
+
+    # every code, for the datasheet curve
+    for code, value in zip(CODES, vref):
+        figures[f"vref_code{code}_v"] = value
+    return figures
 
 
 def main():
