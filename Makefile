@@ -12,7 +12,7 @@ MERGED  := build/extracted/mambra_core.merged.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us crossings trim-yield clean
+.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us crossings trim-yield datasheet clean
 
 all: check
 
@@ -28,6 +28,7 @@ help:
 	@echo "make ramp-1us       1 us supply ramp at ss_cold and ff_hot (record)"
 	@echo "make trim-yield     trim procedure on the model over 20,000 parts a corner (record)"
 	@echo "make crossings      shortest benches at the crossings of the ranges (record)"
+	@echo "make datasheet      benches of the datasheet curves at every corner, then doc/curve_*.png"
 	@echo "make clean          remove build/"
 
 # Python packages of the checks, kept out of HOME
@@ -103,6 +104,12 @@ trim-yield: extract
 	signoff sim $(CONFIG) model trim -j $(JOBS) --out build/yield > build/yield.log 2>&1 || (tail -20 build/yield.log; exit 1)
 	@echo "# make trim-yield (signoff sim signoff/mambra.toml model trim, then python3 -m mambra.trim_yield), model fitted at each corner, run on $$(date -u +%F)" > $(RECORDS)/trim_yield.txt
 	$(PYTHON) -m mambra.trim_yield build/yield | tee -a $(RECORDS)/trim_yield.txt
+
+# Datasheet curves. The trim bench runs its 30 mismatch samples at each corner,
+# so the target takes about 26 minutes with JOBS=3.
+datasheet: extract
+	signoff sim signoff/mambra.toml startup psrr dac trim model noise -j $(JOBS) --out build/datasheet
+	$(PYTHON) doc/curves.py build/datasheet
 
 clean:
 	rm -rf build

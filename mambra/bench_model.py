@@ -336,6 +336,9 @@ def main():
         errors += [abs(model[temp] - value) for temp, value in zip(temps, vref)]
 
     model_points = model_rejection(setup, osdi, params)
+    with open(setup["folder"] / "model_psrr.csv", "w") as handle:
+        handle.write("frequency_hz,psrr_db\n")
+        handle.writelines(f"{f:.6g},{-20 * math.log10(abs(g)):.4f}\n" for f, g in model_points)
     figures = {
         "err_mv": max(errors) * 1e3,
         "trim_code": code,
