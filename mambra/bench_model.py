@@ -23,6 +23,7 @@ RAIL_STEP_V = 0.05
 LOAD_F = 2e-12
 MODEL_SOURCE = bench.ROOT / "model" / "mambra.va"
 FIT_SOURCE = bench.ROOT / "model" / "fit.py"
+STARTED = [".control", "op", "let started = v(vref)", 'echo "RESULT started $&started"']
 
 
 def load_fit():
@@ -73,30 +74,51 @@ def sweep_points(results, name, labels):
     return points
 
 
+def core_fixture(code, rail, rail_ripple, bias, bias_ripple, vdig):
+    """The core alone on a rail source and a bias current source, loaded by 2 pF."""
+    return [
+        f"vrail rail 0 dc {rail:g} ac {rail_ripple:g}",
+        "rrail rail vreg 10",
+        f"ibias 0 ibin dc {bias:g} ac {bias_ripple:g}",
+        "rbias ibin iota 1k",
+        "cload vref 0 2p",
+        *pins(code, vdig),
+        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
+    ]
+
+
+def started_run(text, folder, name, what):
+    """Run a deck whose first op prints started, and refuse a core that did not start."""
+    results = spice.run(text, folder, name)
+    if results["started"] < RUNNING_VREF:
+        raise bench.BenchError(f"{what}: core not started (vref {results['started']:.3f} V)")
+    return results
+
+
 def core_alone(setup, code, rail=CORE_RAIL_V, bias=CORE_BIAS_A, name=None):
     """The core on a fixed rail and bias current: VREF, nout and ntap over temperature."""
     name = name or f"core_code{code}"
-    lines = [
-        f"vrail rail 0 dc {rail:g}",
-        "rrail rail vreg 10",
-        f"ibias 0 ibin dc {bias:g}",
-        "rbias ibin iota 1k",
-        "cload vref 0 2p",
-        *pins(code, setup["vdig"]),
-        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
-        ".control",
-        "op",
-        "let started = v(vref)",
-        'echo "RESULT started $&started"',
-    ]
+    lines = core_fixture(code, rail, 0, bias, 0, setup["vdig"]) + STARTED
     probes = {"vref": "v(vref)", "nout": "v(xcore.nout)", "ntap": "v(xcore.ntap)"}
     lines += sweep_lines("core", probes) + [".endc"]
     text = bench.deck(f"Mambra core alone at code {code}", setup["header"], setup["cells"], "\n".join(lines),
                       temp=SWEEP_START)
-    results = spice.run(text, setup["folder"], name)
-    if results["started"] < RUNNING_VREF:
-        raise bench.BenchError(f"core alone at code {code}: not started (vref {results['started']:.3f} V)")
+    results = started_run(text, setup["folder"], name, f"core alone at code {code}")
     return results, sweep_points(results, "core", probes)
+
+
+def blocks(vdd, ripple, vdig):
+    """The three blocks as in mambra at code 16, with an ammeter between the bias output and iota."""
+    return [
+        f"vsupply supply 0 dc {vdd:g} ac {ripple:g}",
+        "rsupply supply vdd 0.5",
+        "cload vref 0 2p",
+        *pins(trim.CODE_NOMINAL, vdig),
+        "xbias vdd 0 vref_ldo vbp iota_out bias_ok mambra_bias",
+        "xldo vdd 0 vref_ldo vbp bias_ok vreg mambra_ldo",
+        "viota iota_out iota dc 0",
+        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
+    ]
 
 
 def supply_blocks(setup):
@@ -105,44 +127,18 @@ def supply_blocks(setup):
     The blocks are placed as in mambra, with an ammeter between the bias output
     and the core's iota diodes.
     """
-    lines = [
-        f"vsupply supply 0 dc {TRIM_VDD:g}",
-        "rsupply supply vdd 0.5",
-        "cload vref 0 2p",
-        *pins(trim.CODE_NOMINAL, setup["vdig"]),
-        "xbias vdd 0 vref_ldo vbp iota_out bias_ok mambra_bias",
-        "xldo vdd 0 vref_ldo vbp bias_ok vreg mambra_ldo",
-        "viota iota_out iota dc 0",
-        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
-        ".control",
-        "op",
-        "let started = v(vref)",
-        'echo "RESULT started $&started"',
-    ]
+    lines = blocks(TRIM_VDD, 0, setup["vdig"]) + STARTED
     probes = {"vref": "v(vref)", "iota": "i(viota)", "vreg": "v(vreg)"}
     lines += sweep_lines("blocks", probes) + [".endc"]
     text = bench.deck("Mambra bias and pre-regulator for the model", setup["header"], setup["cells"],
                       "\n".join(lines), temp=SWEEP_START, vdd=TRIM_VDD)
-    results = spice.run(text, setup["folder"], "supply_blocks")
-    if results["started"] < RUNNING_VREF:
-        raise bench.BenchError(f"supply blocks: core not started (vref {results['started']:.3f} V)")
+    results = started_run(text, setup["folder"], "supply_blocks", "supply blocks")
     return sweep_points(results, "blocks", probes)
 
 
 def core_ripple(setup):
     """The core alone at the corner: nout over ripple on its rail, and over ripple on its bias current."""
-    lines = [
-        f"vrail rail 0 dc {CORE_RAIL_V:g} ac 1",
-        "rrail rail vreg 10",
-        f"ibias 0 ibin dc {CORE_BIAS_A:g} ac 0",
-        "rbias ibin iota 1k",
-        "cload vref 0 2p",
-        *pins(trim.CODE_NOMINAL, setup["vdig"]),
-        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
-        ".control",
-        "op",
-        "let started = v(vref)",
-        'echo "RESULT started $&started"',
+    lines = core_fixture(trim.CODE_NOMINAL, CORE_RAIL_V, 1, CORE_BIAS_A, 0, setup["vdig"]) + STARTED + [
         AC_SWEEP,
         *ac_lines("rail", "v(xcore.nout)", "v(vreg)"),
         "alter @vrail[acmag] = 0",
@@ -152,36 +148,20 @@ def core_ripple(setup):
         ".endc",
     ]
     text = bench.deck("Mambra core alone, rail and bias ripple", setup["header"], setup["cells"], "\n".join(lines))
-    results = spice.run(text, setup["folder"], "core_ripple")
-    if results["started"] < RUNNING_VREF:
-        raise bench.BenchError(f"core ripple run: not started (vref {results['started']:.3f} V)")
+    results = started_run(text, setup["folder"], "core_ripple", "core ripple run")
     return ac_points(results, "rail"), ac_points(results, "iota")
 
 
 def supply_ripple(setup):
     """Bias and pre-regulator at the corner, loaded by the core: VREG and iota over ripple on vdd."""
-    lines = [
-        f"vsupply supply 0 dc {setup['vdd']:g} ac 1",
-        "rsupply supply vdd 0.5",
-        "cload vref 0 2p",
-        *pins(trim.CODE_NOMINAL, setup["vdig"]),
-        "xbias vdd 0 vref_ldo vbp iota_out bias_ok mambra_bias",
-        "xldo vdd 0 vref_ldo vbp bias_ok vreg mambra_ldo",
-        "viota iota_out iota dc 0",
-        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
-        ".control",
-        "op",
-        "let started = v(vref)",
-        'echo "RESULT started $&started"',
+    lines = blocks(setup["vdd"], 1, setup["vdig"]) + STARTED + [
         AC_SWEEP,
         *ac_lines("ldo", "v(vreg)", "v(vdd)"),
         *ac_lines("bias", "i(viota)", "v(vdd)"),
         ".endc",
     ]
     text = bench.deck("Mambra bias and pre-regulator ripple", setup["header"], setup["cells"], "\n".join(lines))
-    results = spice.run(text, setup["folder"], "supply_ripple")
-    if results["started"] < RUNNING_VREF:
-        raise bench.BenchError(f"supply ripple run: core not started (vref {results['started']:.3f} V)")
+    results = started_run(text, setup["folder"], "supply_ripple", "supply ripple run")
     return ac_points(results, "ldo"), ac_points(results, "bias")
 
 
@@ -214,14 +194,10 @@ def ac_points(results, name):
 def circuit_rejection(setup):
     """Whole circuit at the corner, ripple on vdd: VREF over VDD."""
     state = power_up_state(setup, trim.CODE_NOMINAL)
-    lines = seed_lines(state) + [".control", "op", "let started = v(vref)", 'echo "RESULT started $&started"',
-                                 AC_SWEEP]
-    lines += ac_lines("chip", "v(vref)", "v(supply)") + [".endc"]
+    lines = seed_lines(state) + STARTED + [AC_SWEEP] + ac_lines("chip", "v(vref)", "v(supply)") + [".endc"]
     body = dut(setup["vdd"], trim.CODE_NOMINAL, setup["vdig"], vdd_ac=1) + "\n".join(lines)
     text = bench.deck("Mambra supply rejection for the model", setup["header"], setup["cells"], body)
-    results = spice.run(text, setup["folder"], "rejection")
-    if results["started"] < RUNNING_VREF:
-        raise bench.BenchError(f"rejection run: circuit not started (vref {results['started']:.3f} V)")
+    results = started_run(text, setup["folder"], "rejection", "rejection run")
     return ac_points(results, "chip")
 
 
