@@ -163,6 +163,8 @@ def report(corner, spreads, result):
         f"  TC -40 to 125 C (box): median {np.median(tc):.2f}, 99th percentile {np.percentile(tc, 99):.2f}, "
         f"99.9th {np.percentile(tc, 99.9):.2f}, max {tc.max():.2f} ppm/C; above {TC_LIMIT_PPM:g} ppm/C: "
         f"{np.count_nonzero(tc > TC_LIMIT_PPM)} ({np.count_nonzero(tc > TC_LIMIT_PPM) / len(tc) * 100:.3f} %)",
+        "  note: the samples' tilt spread already holds the breakpoint's share, which is drawn again,"
+        " so the TC tail is pessimistic",
     ]
     return "\n".join(lines)
 

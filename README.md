@@ -86,7 +86,7 @@ the project's own, added by the design reviews.
 | step_max | at most 3.75 | 2.742 | 2.74 | 2.744 | mV | mambra_core extracted, rest schematic | met on the schematic |
 | tc | at most 35 | 2.679 | 4.348 | 5.456 | ppm/C | mambra_core extracted, rest schematic | met on the schematic |
 | tc_stretch | at most 15 | 2.679 | - | - | ppm/C | mambra_core extracted, rest schematic | met on the schematic (stretch) |
-| model_err | at most 1.5 | - | - | - | mV | - | not measured |
+| model_err | at most 1.5 | 0.206 | - | - | mV | mambra_core extracted, rest schematic | met on the schematic |
 | vreg_peak_slow | at most 1.5 | 1.262 | 1.306 | 1.23 | V | mambra_core extracted, rest schematic | met on the schematic |
 | vref_slow | at least 0.68, at most 0.72 | 0.6991 | 0.7015 | 0.6962 | V | mambra_core extracted, rest schematic | met on the schematic |
 | vreg_excess | at most 100 | 1.477 | 1.06 | 2.105 | mV | mambra_core extracted, rest schematic | met on the schematic |
@@ -102,7 +102,8 @@ the project's own, added by the design reviews.
 | vref_untrimmed_range | at least 0.67, at most 0.73 | 0.6741 to 0.7229 | 0.6775 to 0.7264 | 0.6722 to 0.7209 | V | mambra_core extracted, rest schematic | met on the schematic |
 | vref_open | at least 0.68, at most 0.72 | 0.6991 | 0.7015 | 0.6962 | V | mambra_core extracted, rest schematic | met on the schematic |
 | startup_leak | at most 1 | 8.878e-05 | 2.761e-05 | 0.1069 | nA | mambra_core extracted, rest schematic | met on the schematic |
-| rppd_noise |  | - | - | - |  | - | not in this run |
+| model_t_break | at least 30, at most 50 | 39.6 | 41.35 | 38.97 | C | mambra_core extracted, rest schematic | met on the schematic |
+| rppd_noise | at least 0.95, at most 1.05 | 1.002 | 1.002 | 1.001 |  | mambra_core extracted, rest schematic | met on the schematic |
 | op_bias | at least 0.5 | 1.027 | 1.066 | 1.01 | V | mambra_core extracted, rest schematic | met on the schematic |
 | op_iota | at least 0.3 | 0.3784 | 0.4011 | 0.381 | V | mambra_core extracted, rest schematic | met on the schematic |
 | op_vreg | at least 1.1, at most 1.4 | 1.262 | 1.306 | 1.23 | V | mambra_core extracted, rest schematic | met on the schematic |
@@ -115,7 +116,8 @@ is the extracted netlist, and the bias and the pre-regulator are schematics.
 The untrimmed sigma is about 8.2 mV, and the mean plus and minus 3 sigma
 stays within 0.670 to 0.730 V at every corner with 2.2 mV to spare at ff_hot.
 After trim the worst sample's TC is 34.0 ppm/C at ff_hot, 1 ppm/C inside
-the 35 ppm/C of the project's own row. The brownout rows of the bias-ready
+the 35 ppm/C of the project's own row, and on 20,000 parts of the model
+(`make trim-yield`, a pessimistic draw) 0.4 to 1.4% of parts exceed it. The brownout rows of the bias-ready
 detector are open in `signoff/pending`, with their reasons.
 The design notes give the core ratios and the runs that set them, the design
 review keeps the review findings with the figures that cover them, and the
@@ -199,8 +201,11 @@ make check                          # pytest, layout, own rules, extraction, pen
 The last line that `make check` prints is the sign-off verdict. `.ci/run`
 installs make and then runs `make check`. `make help` lists the other
 targets: one bench at one corner, the core layout and its picture, the
-project's rule script, and the records kept in `doc/records/` (npn pair, 1 us
-supply ramp, and the crossings of the ranges from `benches/crossings.toml`).
+project's rule script, the records kept in `doc/records/` (npn pair, 1 us
+supply ramp, the crossings of the ranges from `benches/crossings.toml`, and
+the trim yield on the model), and `make datasheet`, which runs the benches of
+the datasheet's curves and draws them with `doc/curves.py`. The datasheet is
+doc/datasheet.rst.
 After a whole run, `python3 doc/results.py` writes the results table above.
 
 ## 5 Files
@@ -216,4 +221,4 @@ The project is laid out as shown in the next table.
 | layout/     | core layout script, its picture, LU.b and wide-metal rules, finger merge of the extraction |
 | signoff/    | configuration, locked limits and the pending list           |
 | tests/      | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/        | design and layout notes, design review, failure notes, run records, results generator |
+| doc/        | datasheet and its curves, design and layout notes, design review, failure notes, run records, results and curve generators |
