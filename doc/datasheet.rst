@@ -62,11 +62,19 @@ trim pins, low level       0 V
 Load on vref               MOS gates, 2 pF     no DC load
 =========================  ==================  ====================================
 
-Absolute maximum ratings are not given in this revision. The trim pins reach
-gates only, and an open pin is pulled to the level of code 16 (trim4 high,
-the others low). A pin may be driven before vdd is up: the startup bench
-drives trim4 at 1 us of a 10 us supply ramp. The input levels, absolute
-maximum and sequencing of the trim pins remain open in the pending list.
+Absolute maximum ratings are not established in this revision, because the
+kit on this machine gives no reliability limits. Its model cards give a
+maximum drain-source voltage of 1.5 V for the low-voltage MOS transistors,
+which the trim pins and the core see, and of 3.3 V for the high-voltage MOS
+transistors of the bias and the pre-regulator. Note that the specified
+supply range reaches 3.6 V, above the second figure; every bench runs to
+3.6 V, but no stress or lifetime check was made. The trim pins must stay
+within 0 to 1.5 V.
+
+The trim pins reach gates only, and an open pin is pulled to the level of
+code 16 (trim4 high, the others low). A pin may be driven before vdd is up:
+the startup bench drives trim4 at 1 us of a 10 us supply ramp. The pins'
+absolute maximum and sequencing limits remain open in the pending list.
 
 4 Electrical characteristics
 ============================
@@ -76,7 +84,9 @@ taken over the three corners (tt: 3.3 V, 27 C; ss_cold: ss, 2.7 V, -40 C,
 passives and npn worst case; ff_hot: ff, 3.6 V, 125 C, best case) and, where
 stated, over 30 mismatch samples at each corner. The runs are the fresh-clone
 run of ``signoff run signoff/mambra.toml`` (sign-off), the model bench, the
-noise bench at tt, and ``make trim-yield``.
+noise bench at tt, and ``make trim-yield``. Every figure comes from the whole
+circuit with the extracted core, except those of the model bench's model
+error and of ``make trim-yield``, which are model figures.
 
 ===============================  ==========================  ========  ========  ========  ======  =======================
 Parameter                        Condition                   Min       Typ       Max       Unit    Run
