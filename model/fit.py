@@ -13,8 +13,8 @@ CODE_MIN = 0
 CODE_MAX = 31
 
 # Names and defaults of the parameters of the Verilog-A module mambra, in its order. The
-# defaults are the fits at typical: DC over -40 to 125 C at 3.3 V, supply from the
-# pre-regulator at 27 C and the core alone at 25 C.
+# core and supply defaults are early fits at typical; the bias-current, rail and bias
+# path terms default to no effect. The model bench fits every one of them again.
 DC_DEFAULTS = {
     "tref": 27.0,
     "ptat_gain": 1.873016,
@@ -351,7 +351,7 @@ def nout_loading(params, frequency_hz, load_capacitance=0.0):
 
 
 def model_psrr(params, frequency_hz, load_capacitance=0.0):
-    """VREF over VDD of the model: the two networks, then R3 + R4 and the post-filter."""
+    """VREF over VDD of the model: the supply networks, then R3 + R4 and the post-filter."""
     p = {**OUTPUT_DEFAULTS, **PSRR_DEFAULTS, **params}
     s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
     c = p["c_filt"] + load_capacitance
@@ -515,14 +515,16 @@ def fit_block(points, name, block, count, deembed=None):
 
 
 def fit_psrr(points_ldo, points_core, load_capacitance=0.0, points_bias=None):
-    """Supply network parameters of the Verilog-A module mambra from two AC runs.
+    """Supply network parameters of the Verilog-A module mambra from its AC runs.
 
     points_ldo is [(frequency_hz, VREG/VDD), ...] of the pre-regulator and
     points_core [(frequency_hz, nout/VREG), ...] of the core, with
     load_capacitance on vref as in that run. Each is fitted by a rational
     function of fixed order (ldo: 8, core: 6); the core's is taken before R3 + R4
     and the post-filter load nout, as the model adds them itself. line_reg is the
-    product of the two DC gains.
+    product of the two DC gains. points_bias, when given, is the supply's path
+    through the bias current, [(frequency_hz, nout/VDD), ...], fitted at order 6
+    with bias_reg its DC gain.
     """
     ldo_gain, params = fit_block(points_ldo, "ldo", "ldo", LDO_SECTIONS)
     core_gain, core_params = fit_block(points_core, "core", "core", CORE_SECTIONS,
