@@ -7,14 +7,11 @@ import shutil
 import subprocess
 
 from . import bench, spice, trim
-from .bench_trim import READ_CODES, TRIM_VDD, pwl_excess, read_codes, trimmed_sweep
-from .fixture import RUNNING_VREF, dut, power_up_state, seed_lines
-from .trim import code_bits
+from .bench_trim import (READ_CODES, SWEEP_START, TRIM_VDD, pwl_excess, read_codes, sweep_lines, sweep_points,
+                         trim_state, trimmed_sweep)
+from .fixture import RUNNING_VREF, dut, pins, power_up_state, seed_lines
 
 FIT_CODES = (8, 16, 24)
-SWEEP_START = 25
-SWEEP_ENDS = (125, -40)
-SWEEP_STEP = 5
 AC_SWEEP = "ac dec 10 10 10meg"
 CORE_RAIL_V = 1.25
 CORE_BIAS_A = 2e-6
@@ -38,42 +35,6 @@ def load_fit():
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
-def pins(code, vdig):
-    lines = []
-    for bit, level in enumerate(code_bits(code)):
-        lines.append(f"vtrim{bit} pin{bit} 0 dc {level * vdig:g}")
-        lines.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
-    return lines
-
-
-def sweep_lines(name, probes):
-    """DC temperature sweeps from 25 C up and down, each probe echoed per point."""
-    lines = []
-    for direction, stop in zip(("up", "down"), SWEEP_ENDS):
-        step = SWEEP_STEP if stop > SWEEP_START else -SWEEP_STEP
-        lines += [f"dc temp {SWEEP_START} {stop} {step}", "let count = length(v(vref))", "let index = 0",
-                  "while index < count", f"  let t = {SWEEP_START} + {step} * index",
-                  f'  echo "RESULT {name}_{direction}_temp_$&index $&t"']
-        for label, vector in probes.items():
-            lines += [f"  let p = {vector}[index]", f'  echo "RESULT {name}_{direction}_{label}_$&index $&p"']
-        lines += ["  let index = index + 1", "end"]
-    return lines
-
-
-def sweep_points(results, name, labels):
-    """{temp: {label: value}} from the echoed sweeps, both directions merged."""
-    points = {}
-    for direction, stop in zip(("up", "down"), SWEEP_ENDS):
-        expected = abs(stop - SWEEP_START) // SWEEP_STEP + 1
-        count = sum(1 for key in results if key.startswith(f"{name}_{direction}_temp_"))
-        if count != expected:
-            raise bench.BenchError(f"{name} sweep {direction} gave {count} points, expected {expected}")
-        for index in range(count):
-            temp = results[f"{name}_{direction}_temp_{index}"]
-            points[temp] = {label: results[f"{name}_{direction}_{label}_{index}"] for label in labels}
-    return points
-
-
 def core_fixture(code, rail, rail_ripple, bias, bias_ripple, vdig):
     """The core alone on a rail source and a bias current source, loaded by 2 pF."""
     return [
@@ -100,11 +61,11 @@ def core_alone(setup, code, rail=CORE_RAIL_V, bias=CORE_BIAS_A, name=None):
     name = name or f"core_code{code}"
     lines = core_fixture(code, rail, 0, bias, 0, setup["vdig"]) + STARTED
     probes = {"vref": "v(vref)", "nout": "v(xcore.nout)", "ntap": "v(xcore.ntap)"}
-    lines += sweep_lines("core", probes) + [".endc"]
+    lines += sweep_lines("core_", probes) + [".endc"]
     text = bench.deck(f"Mambra core alone at code {code}", setup["header"], setup["cells"], "\n".join(lines),
                       temp=SWEEP_START)
     results = started_run(text, setup["folder"], name, f"core alone at code {code}")
-    return results, sweep_points(results, "core", probes)
+    return results, sweep_points(results, "core_", probes)
 
 
 def blocks(vdd, ripple, vdig):
@@ -129,11 +90,11 @@ def supply_blocks(setup):
     """
     lines = blocks(TRIM_VDD, 0, setup["vdig"]) + STARTED
     probes = {"vref": "v(vref)", "iota": "i(viota)", "vreg": "v(vreg)"}
-    lines += sweep_lines("blocks", probes) + [".endc"]
+    lines += sweep_lines("blocks_", probes) + [".endc"]
     text = bench.deck("Mambra bias and pre-regulator for the model", setup["header"], setup["cells"],
                       "\n".join(lines), temp=SWEEP_START, vdd=TRIM_VDD)
     results = started_run(text, setup["folder"], "supply_blocks", "supply blocks")
-    return sweep_points(results, "blocks", probes)
+    return sweep_points(results, "blocks_", probes)
 
 
 def core_ripple(setup):
@@ -238,10 +199,10 @@ def model_deck(params, code, vdd, vdig, temp, body):
 
 
 def model_sweep(setup, osdi, params, code):
-    body = ["op"] + sweep_lines("model", {"vref": "v(vref)"})
+    body = ["op"] + sweep_lines("model_", {"vref": "v(vref)"})
     text = model_deck(params, code, TRIM_VDD, setup["vdig"], SWEEP_START, body)
     results = spice.run(text, setup["folder"], f"model_code{code}", osdi=(osdi,))
-    return {temp: point["vref"] for temp, point in sweep_points(results, "model", ("vref",)).items()}
+    return {temp: point["vref"] for temp, point in sweep_points(results, "model_", ("vref",)).items()}
 
 
 def model_rejection(setup, osdi, params):
@@ -299,12 +260,14 @@ def main():
 
     # model against the whole circuit at code 16 and at the trimmed code
     osdi = compile_model(setup["folder"])
-    readings = read_codes(setup)
+    nominal = trim_state(setup, trim.CODE_NOMINAL)
+    readings = read_codes(setup, nominal)
     code_a, code_b = READ_CODES
     code, _, _ = trim.pick_code(code_a, readings[f"vref_{code_a}"], code_b, readings[f"vref_{code_b}"])
     errors = []
     for use in sorted({trim.CODE_NOMINAL, code}):
-        _, temps, vref, _, _ = trimmed_sweep(setup, use, sweep_vdd=TRIM_VDD)
+        state = nominal if use == trim.CODE_NOMINAL else None
+        _, temps, vref, _, _ = trimmed_sweep(setup, use, sweep_vdd=TRIM_VDD, state=state)
         model = model_sweep(setup, osdi, params, use)
         missing = [temp for temp in temps if temp not in model]
         if missing:

@@ -11,6 +11,7 @@ READ_CODES = (8, 24)
 # every sample; a sweep that starts at 125 C or -40 C can land in a false state.
 SWEEP_START = 25
 SWEEP_ENDS = (125, -40)
+SWEEP_NAMES = ("hot", "cold")
 SWEEP_STEP = 5
 
 # PWL injection threshold for t_break_c, as a voltage on R4 (10 nA into about 0.93 kOhm).
@@ -21,41 +22,61 @@ RPPD_WIDTH_BIAS = 0.006e-6
 RPPD_HEAD_OHM_M = 35e-6
 
 
-def read_codes(setup):
-    state = power_up_state(setup, trim.CODE_NOMINAL, vdd=TRIM_VDD, temp=TRIM_TEMP)
+def trim_state(setup, code):
+    """Power-up state at one code at the trim conditions, 27 C and 3.3 V."""
+    return power_up_state(setup, code, vdd=TRIM_VDD, temp=TRIM_TEMP)
+
+
+def read_codes(setup, state=None):
+    """VREF at code 16 and the two read codes, seeded from the code-16 state."""
+    state = trim_state(setup, trim.CODE_NOMINAL) if state is None else state
     codes = (trim.CODE_NOMINAL,) + READ_CODES
     return {f"vref_{code}": seeded_vref(setup, state, code, TRIM_VDD, TRIM_TEMP) for code in codes}
 
 
-def sweep_lines(name, stop):
-    step = SWEEP_STEP if stop > SWEEP_START else -SWEEP_STEP
-    return [
-        f"dc temp {SWEEP_START} {stop} {step}",
-        "let count = length(v(vref))",
-        "let index = 0",
-        "while index < count",
-        # the sweep's scale vector is named temp-sweep, which the control language
-        # cannot address, so the temperature is rebuilt from the index
-        f"  let t = {SWEEP_START} + {step} * index",
-        "  let vr = v(vref)[index]",
-        "  let vo = v(xdut.xcore.nout)[index]",
-        "  let vt = v(xdut.xcore.ntap)[index]",
-        f'  echo "RESULT {name}_temp_$&index $&t"',
-        f'  echo "RESULT {name}_vref_$&index $&vr"',
-        f'  echo "RESULT {name}_nout_$&index $&vo"',
-        f'  echo "RESULT {name}_ntap_$&index $&vt"',
-        "  let index = index + 1",
-        "end",
-    ]
+def sweep_lines(prefix, probes):
+    """DC temperature sweeps from 25 C to 125 C and to -40 C, each probe echoed per point."""
+    lines = []
+    for direction, stop in zip(SWEEP_NAMES, SWEEP_ENDS):
+        step = SWEEP_STEP if stop > SWEEP_START else -SWEEP_STEP
+        lines += [
+            f"dc temp {SWEEP_START} {stop} {step}",
+            "let count = length(v(vref))",
+            "let index = 0",
+            "while index < count",
+            # the sweep's scale vector is named temp-sweep, which the control language
+            # cannot address, so the temperature is rebuilt from the index
+            f"  let t = {SWEEP_START} + {step} * index",
+            f'  echo "RESULT {prefix}{direction}_temp_$&index $&t"',
+        ]
+        for label, vector in probes.items():
+            lines += [f"  let p = {vector}[index]", f'  echo "RESULT {prefix}{direction}_{label}_$&index $&p"']
+        lines += ["  let index = index + 1", "end"]
+    return lines
 
 
-def trimmed_sweep(setup, code, sweep_vdd=None):
+def sweep_points(results, prefix, labels):
+    """{temp: {label: value}} from the echoed sweeps, both directions merged."""
+    points = {}
+    for direction, stop in zip(SWEEP_NAMES, SWEEP_ENDS):
+        expected = abs(stop - SWEEP_START) // SWEEP_STEP + 1
+        count = sum(1 for key in results if key.startswith(f"{prefix}{direction}_temp_"))
+        if count != expected:
+            raise bench.BenchError(f"{prefix}{direction} temperature sweep gave {count} points, expected {expected}")
+        for index in range(count):
+            temp = results[f"{prefix}{direction}_temp_{index}"]
+            points[temp] = {label: results[f"{prefix}{direction}_{label}_{index}"] for label in labels}
+    return points
+
+
+def trimmed_sweep(setup, code, sweep_vdd=None, state=None):
     """VREF, nout and ntap from -40 to 125 C at one code, trimmed at 27 C and 3.3 V.
 
-    The sweeps run at the corner's supply unless sweep_vdd is given.
+    The sweeps run at the corner's supply unless sweep_vdd is given. state is
+    the power-up state at this code at 27 C and 3.3 V, when already at hand.
     """
     sweep_vdd = setup["vdd"] if sweep_vdd is None else sweep_vdd
-    state = power_up_state(setup, code, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    state = trim_state(setup, code) if state is None else state
     lines = seed_lines(state) + [
         ".control",
         "op",
@@ -63,27 +84,18 @@ def trimmed_sweep(setup, code, sweep_vdd=None):
         'echo "RESULT vref_trim $&trimmed"',
         f"alter vsupply dc = {sweep_vdd:g}",
     ]
-    for name, stop in zip(("hot", "cold"), SWEEP_ENDS):
-        lines += sweep_lines(name, stop)
-    lines += [".endc"]
+    probes = {"vref": "v(vref)", "nout": "v(xdut.xcore.nout)", "ntap": "v(xdut.xcore.ntap)"}
+    lines += sweep_lines("", probes) + [".endc"]
     body = dut(TRIM_VDD, code, setup["vdig"]) + "\n".join(lines)
     text = bench.deck("Mambra trimmed VREF from -40 to 125 C", setup["header"], setup["cells"], body,
                       temp=TRIM_TEMP, vdd=TRIM_VDD)
     results = spice.run(text, setup["folder"], "trim_sweep")
 
-    points = {}
-    for name, stop in zip(("hot", "cold"), SWEEP_ENDS):
-        count = sum(1 for key in results if key.startswith(f"{name}_temp_"))
-        expected = abs(stop - SWEEP_START) // SWEEP_STEP + 1
-        if count != expected:
-            raise bench.BenchError(f"{name} temperature sweep gave {count} points, expected {expected}")
-        for index in range(count):
-            temp = results[f"{name}_temp_{index}"]
-            points[temp] = tuple(results[f"{name}_{kind}_{index}"] for kind in ("vref", "nout", "ntap"))
+    points = sweep_points(results, "", probes)
     temps = sorted(points)
-    vref = [points[temp][0] for temp in temps]
-    nout = [points[temp][1] for temp in temps]
-    ntap = [points[temp][2] for temp in temps]
+    vref = [points[temp]["vref"] for temp in temps]
+    nout = [points[temp]["nout"] for temp in temps]
+    ntap = [points[temp]["ntap"] for temp in temps]
     stopped = [temp for temp, value in zip(temps, vref) if value < RUNNING_VREF]
     if stopped:
         raise bench.BenchError(f"core not running in the temperature sweep at {stopped} C")
@@ -133,10 +145,13 @@ def spice_number(text):
 
 def main():
     setup = bench.corner()
-    readings = read_codes(setup)
+    nominal = trim_state(setup, trim.CODE_NOMINAL)
+    readings = read_codes(setup, nominal)
     code_a, code_b = READ_CODES
     code, step, predicted = trim.pick_code(code_a, readings.get(f"vref_{code_a}"), code_b, readings.get(f"vref_{code_b}"))
-    vref_trim, temps, vref, nout, ntap = trimmed_sweep(setup, code)
+    # the code-16 state serves the sweep only at code 16, where it is the same power-up
+    state = nominal if code == trim.CODE_NOMINAL else None
+    vref_trim, temps, vref, nout, ntap = trimmed_sweep(setup, code, state=state)
 
     sheet = {"bcs": 234.0, "wcs": 286.0}.get(setup["res"], 260.0)
     threshold = BREAK_CURRENT_A * r4_ohms(setup["cells"], sheet)

@@ -21,6 +21,15 @@ def seed_lines(voltages):
                                  if name.startswith("v(") and "#" not in name]
 
 
+def pins(code, vdig):
+    """Trim pins at a code, each driven through 1 kohm."""
+    lines = []
+    for bit, level in enumerate(code_bits(code)):
+        lines.append(f"vtrim{bit} pin{bit} 0 dc {level * vdig:g}")
+        lines.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
+    return lines
+
+
 def dut(vdd, code, vdig, vdd_ac=0, ramp_us=None):
     """Mambra with its supply through 0.5 ohm, pins through 1 kohm and 2 pF on vref."""
     ramp = f" pwl(0 0 {ramp_us:g}u {vdd:g})" if ramp_us else ""
@@ -32,10 +41,7 @@ def dut(vdd, code, vdig, vdd_ac=0, ramp_us=None):
         "",
         "* trim pins",
     ]
-    for bit, level in enumerate(code_bits(code)):
-        lines.append(f"vtrim{bit} pin{bit} 0 dc {level * vdig:g}")
-        lines.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
-    lines += [
+    lines += pins(code, vdig) + [
         "",
         "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra",
         "",
