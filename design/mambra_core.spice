@@ -2,7 +2,7 @@
 * mambra_core.spice  Banba core with PWL correction and PTAT trim
 *-------------------------------------------------------------------------------
 .include mambra_ota.spice
-.subckt mambra_core vreg vss iota trim0 trim1 trim2 trim3 trim4 vref
+.subckt mambra_core vreg vss iota trim0 trim1 trim2 trim3 trim4 slope0 slope1 slope2 vref
 
 *-------------------------------------------------------------------------------
 * OTA bias and amplifiers
@@ -239,8 +239,46 @@ XM7      n7     n7     vss    vss   sg13_lv_nmos w=23u     l=8u     ng=23  as=7.
 XM8c     npwl   n7c    n8     vss   sg13_lv_nmos w=4u      l=2u     ng=1   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ same current density as M7c
 XM8      n8     n7     vss    vss   sg13_lv_nmos w=50u     l=8u     ng=50  as=17p ad=17p ps=100.68u pd=100.68u  $ alpha = 50/23, alpha IP = IC near 40 C
 XM9      npwl   a2out  vreg   vreg  sg13_lv_pmos w=40u     l=12u    ng=20  as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ IC/2
-XM10     npwl   npwl   vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM11     ntap   npwl   vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM10a    npwl   npwl   vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ diode of two units, so one copy unit is k = 0.5
+XM10b    npwl   npwl   vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* slope bank into the R3/R4 tap, k = 0 to 3.5 in steps of 0.5
+XM11a    ntap   ng0    vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ slope0, one unit
+XM11b    ntap   ng1    vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ slope1, two units
+XM11c    ntap   ng1    vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM11d    ntap   ng2    vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ slope2, four units
+XM11e    ntap   ng2    vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM11f    ntap   ng2    vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM11g    ntap   ng2    vreg   vreg  sg13_lv_pmos w=2u      l=8u     ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bank gates, npwl when the bit is set, else vreg
+* The gate switches carry no DC current, so a PMOS alone serves: npwl never falls
+* below vreg - 0.6 V, which leaves the switch 0.5 V of overdrive at ss_cold.
+XMsw0    ng0    sbitn0 npwl   vreg  sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsu0    ng0    sbit0  vreg   vreg  sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsw1    ng1    sbitn1 npwl   vreg  sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsu1    ng1    sbit1  vreg   vreg  sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsw2    ng2    sbitn2 npwl   vreg  sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsu2    ng2    sbit2  vreg   vreg  sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* slope pin buffers
+XMbps0   sbitn0 slope0 vreg   vreg  sg13_lv_pmos w=0.5u    l=1u     ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbns0   sbitn0 slope0 vss    vss   sg13_lv_nmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcps0   sbit0  sbitn0 vreg   vreg  sg13_lv_pmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcns0   sbit0  sbitn0 vss    vss   sg13_lv_nmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbps1   sbitn1 slope1 vreg   vreg  sg13_lv_pmos w=0.5u    l=1u     ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbns1   sbitn1 slope1 vss    vss   sg13_lv_nmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcps1   sbit1  sbitn1 vreg   vreg  sg13_lv_pmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcns1   sbit1  sbitn1 vss    vss   sg13_lv_nmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbps2   sbitn2 slope2 vreg   vreg  sg13_lv_pmos w=0.5u    l=1u     ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbns2   sbitn2 slope2 vss    vss   sg13_lv_nmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcps2   sbit2  sbitn2 vreg   vreg  sg13_lv_pmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcns2   sbit2  sbitn2 vss    vss   sg13_lv_nmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* open-pin pulls to k = 1 (slope code 2), as on the trim pins
+XMpds0   slope0 vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpus1   vreg   vreg   slope1 vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ open pin rests one threshold below vreg, read high
+XMpds2   slope2 vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 *-------------------------------------------------------------------------------
 * Start-up
