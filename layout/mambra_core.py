@@ -24,7 +24,8 @@ elif len(sys.argv) > 1 and sys.argv[1].endswith(".gds"):
     OUTPUT = Path(sys.argv[1])
 else:
     OUTPUT = Path("build/layout/mambra_core.gds")
-PORTS = ["vreg", "vss", "iota", "trim0", "trim1", "trim2", "trim3", "trim4", "vref"]
+PORTS = ["vreg", "vss", "iota", "trim0", "trim1", "trim2", "trim3", "trim4",
+         "slope0", "slope1", "slope2", "vref"]
 
 # ------------------------------------------------------------------------------
 # Device sizes, um (finger width, length, fingers), as in the schematic
@@ -74,6 +75,7 @@ TAIL        = (2.0, 12.0)
 M7C         = (2.0, 2.0)
 M8C         = (4.0, 2.0)
 M10         = (2.0, 8.0)
+SLOPE_UNITS = [1, 2, 4]
 PULL        = (0.5, 40.0)
 BUFFER      = (0.5, 1.0)
 INVERTER    = (0.5, 0.5)
@@ -371,6 +373,9 @@ bias_row = [nmos(*TAIL, 1, ["vss", "vss"], "vss"),
 long_nmos = [nmos(*PULL, 1, ["vss", "nsense"], "iota")]
 long_nmos += [nmos(*PULL, 1, ["vss", f"trim{bit}"], "vreg") for bit in range(4)]
 long_nmos.append(nmos(*PULL, 1, ["trim4", "vreg"], "vreg"))
+long_nmos += [nmos(*PULL, 1, ["vss", "slope0"], "vreg"),
+              nmos(*PULL, 1, ["slope1", "vreg"], "vreg"),
+              nmos(*PULL, 1, ["vss", "slope2"], "vreg")]
 
 logic_nmos, logic_pmos, switches = [], [], []
 for bit in range(5):
@@ -380,11 +385,29 @@ for bit in range(5):
                    pmos(*INVERTER, 1, ["vreg", f"bit{bit}"], f"bitn{bit}")]
     switches += [pmos(*SWITCH, 1, [f"ndac{bit}", "nout"], f"bitn{bit}"),
                  pmos(*SWITCH, 1, [f"ndac{bit}", "vss"], f"bit{bit}")]
+for bit in range(len(SLOPE_UNITS)):
+    logic_nmos += [nmos(*INVERTER, 1, ["vss", f"sbitn{bit}"], f"slope{bit}"),
+                   nmos(*INVERTER, 1, ["vss", f"sbit{bit}"], f"sbitn{bit}")]
+    logic_pmos += [pmos(*BUFFER, 1, ["vreg", f"sbitn{bit}"], f"slope{bit}"),
+                   pmos(*INVERTER, 1, ["vreg", f"sbit{bit}"], f"sbitn{bit}")]
+    switches += [pmos(*SWITCH, 1, ["npwl", f"ng{bit}"], f"sbitn{bit}"),
+                 pmos(*SWITCH, 1, ["vreg", f"ng{bit}"], f"sbit{bit}")]
 
-misc_pmos = logic_pmos + switches + [
-    pmos(*M10, 1, ["vreg", "npwl"], "npwl"),
-    pmos(*M10, 1, ["vreg", "ntap"], "npwl"),
-]
+misc_pmos = logic_pmos + switches
+
+# ------------------------------------------------------------------------------
+# PWL copy: M10 diode units in the middle of the slope bank, dummies at the ends
+# ------------------------------------------------------------------------------
+def pwl_copy(gate, drain):
+    return pmos(*M10, 1, ["vreg", drain], gate)
+
+
+assert SLOPE_UNITS == [1, 2, 4]
+pwl_copy_row = [pwl_copy("vreg", "vreg")]
+pwl_copy_row += [pwl_copy(gate, "ntap") for gate in ("ng2", "ng1", "ng2")]
+pwl_copy_row += [pwl_copy("npwl", "npwl"), pwl_copy("ng0", "ntap"), pwl_copy("npwl", "npwl")]
+pwl_copy_row += [pwl_copy(gate, "ntap") for gate in ("ng2", "ng1", "ng2")]
+pwl_copy_row += [pwl_copy("vreg", "vreg")]
 
 # Ms3 has its body on a1out, so it sits in a well of its own.
 startup_row = [pmos(*SWITCH, 1, ["a1out", "vss"], "nsense")]
@@ -419,6 +442,7 @@ ROWS += [(row, "nmos", "vss") for row in wrap(interleave(pwl_groups), pwl_dummy)
 ROWS += [(row, "pmos", "vreg") for row in wrap(interleave(ptat_groups), ptat_dummy)]
 ROWS += [(row, "pmos", "vreg") for row in wrap(interleave(ctat_groups), ctat_dummy)]
 ROWS += [(row, "pmos", "vreg") for row in wrap(misc_pmos)]
+ROWS.append((pwl_copy_row, "pmos", "vreg"))
 ROWS.append((startup_row, "pmos", "a1out"))
 
 # ------------------------------------------------------------------------------
