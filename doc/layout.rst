@@ -26,12 +26,16 @@ npn                 Q1 in the centre of a 3 by 3 array, the eight Q2 around it
 OTA pairs           A1 and A2 input pairs in ABBA order, dummies at the ends
 OTA loads           A1 and A2 mirror loads in ABBA order, dummies at the ends
 Bias                iota diodes and both OTA tails, M7c and M8c
-Small NMOS          start-up sink, open-pin pulls, trim buffers
+Small NMOS          start-up sink, open-pin pulls, trim and slope buffers
 PWL sink            M7 and M8 interleaved, dummies at the ends
 PTAT copies         M1, M2, M4, the DAC units, M6 and Ms1 interleaved on gate
                     a1out, dummies at the ends of every row
 CTAT copies         M3, M5 and M9 interleaved on gate a2out, dummies at the ends
-Small PMOS          trim buffers, steering switches, M10, M11, open-pin pull
+Small PMOS          trim and slope buffers, steering switches, slope gate
+                    switches
+PWL copy            the two M10 units in the middle of the seven M11 slope
+                    units, placed symmetrically by weight (4, 2, 4, M10, 1,
+                    M10, 4, 2, 4), dummies at the ends
 Start-up            Ms3 in a well of its own, tied to a1out
 ==================  ===========================================================
 
