@@ -8,13 +8,25 @@
 * OTA bias and amplifiers
 *-------------------------------------------------------------------------------
 
-* iota diode, two tail units
+* iota diode for the start-up sink
 XMiota1  iota   iota   vss    vss   sg13_lv_nmos w=2u      l=12u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2/12 um: 0.33 V at ff 27 C with wcs resistors, above the 0.3 V zero-current check
 XMiota2  iota   iota   vss    vss   sg13_lv_nmos w=2u      l=12u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* tail bias from the core currents
+* Each tail follows the current that its own OTA sets, not iota: A1's a copy of IP,
+* A2's a copy of IC. The load then runs at a fixed ratio to the mirror it drives.
+* With the tails on iota, the load's source-gate voltage moved with iota, and the
+* low output resistance of the NMOS pair made that an input offset (1.9 mV of VREF
+* per uA of iota at tt).
+XMt1c    ntail1 a1out  vreg   vreg  sg13_lv_pmos w=10u     l=6u     ng=20  as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 20/75 of IP, PTAT copy finger
+XMt1d    ntail1 ntail1 vss    vss   sg13_lv_nmos w=1u      l=12u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half a tail unit, A1 tail near 1 uA
+XMt2c    ntail2 a2out  vreg   vreg  sg13_lv_pmos w=8u      l=12u    ng=4   as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 4/40 of IC, CTAT copy finger
+XMt2d    ntail2 ntail2 vss    vss   sg13_lv_nmos w=1u      l=12u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half a tail unit, A2 tail near 1 uA
+XMt2s    ntail2 a1out  vreg   vreg  sg13_lv_pmos w=2u      l=6u     ng=4   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4/75 of IP, so A2 is biased once A1 has started the core
+
 * A1 forces na = nb, A2 forces nc = nb
-xa1 vreg vss nb na a1out iota mambra_ota
-xa2 vreg vss nc nb a2out iota mambra_ota
+xa1 vreg vss nb na a1out ntail1 mambra_ota
+xa2 vreg vss nc nb a2out ntail2 mambra_ota
 
 *-------------------------------------------------------------------------------
 * PTAT and CTAT generators

@@ -12,5 +12,5 @@ XM3      d1     d1     vdd    vdd   sg13_lv_pmos w=20u     l=10u    ng=2   as=6.
 XM4      out    d1     vdd    vdd   sg13_lv_pmos w=20u     l=10u    ng=2   as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * tail
-XM5      tail   vbn    vss    vss   sg13_lv_nmos w=2u      l=12u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA, half the iota diode; 178 mV from triode at ff 125 C
+XM5      tail   vbn    vss    vss   sg13_lv_nmos w=2u      l=12u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice its bias diode, about 1 uA; 174 mV from triode at ff_hot
 .ends mambra_ota

@@ -406,6 +406,113 @@ Fix
   layout changed by one resistor unit, and signoff/mambra_core.toml passes
   DRC, LVS and its row again.
 
+2.11 VREF followed the OTA bias current
+--------------------------------------
+
+Symptom
+  The model's block runs gave 1.7 mV of VREF per uA of OTA bias current at
+  27 C and 2.3 mV per uA at 125 C (design review, M1), so bias-path ripple
+  reached VREF as strongly as the pre-regulator's near 100 kHz. The iota_sens
+  bench (core alone, 1.25 V rail, code 16, iota moved 0.5 uA either side of
+  2 uA) gave 1.91, 1.52 and 2.63 mV per uA on the extracted core at tt,
+  ss_cold and ff_hot.
+
+Cause
+  The core was isolated on a copy with its own bias current for each
+  consumer of iota, each moved by 0.25 uA either side of 2 uA (schematic,
+  1.25 V rail, code 16). Its contributions are given in the next table, in
+  mV of VREF per uA.
+
+  ==================================  ======  =======  ======
+  Consumer moved                      tt      ss_cold  ff_hot
+  ==================================  ======  =======  ======
+  A1 tail                             1.486   1.202    2.030
+  A2 tail                             0.402   0.308    0.564
+  start-up sink (XMs2)                0.000   0.000    0.000
+  all three                           1.892   1.510    2.598
+  part through pair gate current      0.003   0.001    0.012
+  ==================================  ======  =======  ======
+
+  Each tail moved its own OTA's input error and nothing else. The input
+  errors and the load's diode voltage are given in the next table, per uA.
+
+  ==================================  ======  =======  ======
+  Reading                             tt      ss_cold  ff_hot
+  ==================================  ======  =======  ======
+  VA - VB, A1 tail moved (uV)         -551    -444     -750
+  VC - VB, A2 tail moved (uV)         +599    +458     +842
+  A1 load diode voltage (mV)          -26.6   -22.5    -32.5
+  pair gate current into node B (nA)  0.013   0.003    0.065
+  ==================================  ======  =======  ======
+
+  VREF moves by 2.67 mV per mV of A1 input error and by 0.66 mV per mV of A2
+  input error, which accounts for each tail's row within 0.015 mV per uA.
+  The error is the systematic offset of the five-transistor OTA: the tail
+  current sets the source-gate voltage of the diode-connected load, while the
+  output sits at the gate voltage of the core mirror that it drives, whose
+  current does not depend on iota. The difference appears across the drains
+  of the input pair, and the sg13_lv NMOS pair has an intrinsic gain of only
+  about 50 (gds 0.22 uS against gm 11.5 uS at 0.5 uA, 16/16 um, tt), against
+  about 700 for the PMOS load, so the input error is about 1/48 of the load's
+  move. In weak inversion the load moves by at least n VT per uA of tail
+  current over the tail current, whatever its size, so no sizing of this OTA
+  reaches 0.3 mV per uA, and a cascode on the pair has no headroom at
+  ss_cold with VREG at 1.1 V. The gate current of the pairs and the start-up
+  sense contribute nothing that matters.
+
+Fix
+  The tails are biased from the core's own currents: A1's from a copy of IP
+  (XMt1c, 20 of the 75 PTAT fingers, into the half-unit diode XMt1d), A2's
+  from a copy of IC (XMt2c, 4 of the 40 CTAT fingers, into XMt2d). Each load
+  then runs at a fixed ratio to the mirror that its OTA drives, so the
+  systematic offset no longer moves with iota or, at first order, with
+  temperature. XMt2s adds 4/75 of IP to A2's tail, because A2 would
+  otherwise have no bias while its own output holds IC at zero. iota now
+  biases only the start-up sink. The OTA subcircuit is unchanged.
+
+  Tails taken from the core's currents cost loop phase, because the tail
+  then follows the OTA's own output and the load mirror's pole turns that
+  common-mode signal into output current near the crossover. With every
+  tail on one copy of IP (two devices), A1 kept 51.7 degrees at ss_cold,
+  but the nominal TC after trim rose from 2.7 to 6.5 ppm/C at tt and from
+  5.4 to 8.9 ppm/C at ff_hot, because A2's load no longer tracked the CTAT
+  mirror. With both tails on one copy of IC the TC at tt was 27 ppm/C.
+
+  The iota_sens bench and its own row hold the slope at 0.3 mV per uA or
+  less at every corner. The figures before and after the fix are given in
+  the next table, in mV per uA.
+
+  ======================  ======  =======  ======
+  Core                    tt      ss_cold  ff_hot
+  ======================  ======  =======  ======
+  extracted, before       1.909   1.524    2.631
+  schematic, after        0.0001  0.0001   0.0004
+  ======================  ======  =======  ======
+
+  The fix costs phase margin and power-up time. The benches re-run on the
+  schematic core before and after the fix are given in the next table; the
+  loop margins are the worst over codes 0, 16 and 31.
+
+  ==============================  ==========  =========  =========
+  Figure                          Corner      Before     After
+  ==============================  ==========  =========  =========
+  a1_pm (deg)                     tt          66.6       53.7
+  a1_pm (deg)                     ss_cold     65.0       49.2
+  a2_pm (deg)                     tt          60.3       56.1
+  a2_pm (deg)                     ss_cold     62.8       54.5
+  tc_ppm, nominal after trim      tt          2.66       3.86
+  t_settle_us                     tt          70.0       73.8
+  t_settle_us                     ss_cold     87.8       94.0
+  vreg_excess_mv                  tt          1.5        19.1
+  idd_ua                          tt          53.5       54.8
+  psrr_100k_db                    tt          not run    65.3
+  psrr_100k_db                    ss_cold     not run    64.2
+  ==============================  ==========  =========  =========
+
+  The later start comes from the tails, which carry no current until the
+  core does. The mismatch samples of the tc_samples row, the crossings and
+  the extracted core were not run with the fix.
+
 3 Bias
 ======
 
