@@ -25,7 +25,8 @@ Resistors           R1 to R4 units interleaved with a dummy at each end, R5
 npn                 Q1 in the centre of a 3 by 3 array, the eight Q2 around it
 OTA pairs           A1 and A2 input pairs in ABBA order, dummies at the ends
 OTA loads           A1 and A2 mirror loads in ABBA order, dummies at the ends
-Bias                iota diodes and both OTA tails, M7c and M8c
+Bias                iota diodes, both OTA tails and their bias diodes, M7c
+                    and M8c
 Small NMOS          start-up sink, open-pin pulls, trim and slope buffers
 PWL sink            M7 and M8 interleaved, dummies at the ends
 PTAT copies         M1, M2, M4, the DAC units, M6 and Ms1 interleaved on gate

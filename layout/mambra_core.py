@@ -39,12 +39,15 @@ M4_FINGERS  = 59
 DAC_FINGERS = [1, 2, 4, 8, 16]
 M6_FINGERS  = 38
 MS1_FINGERS = 19
+MT1C_FINGERS = 20
+MT2S_FINGERS = 4
 
 CTAT_L      = 12.0
 CTAT_FINGER = 2.0
 M3_FINGERS  = 40
 M5_FINGERS  = 40
 M9_FINGERS  = 20
+MT2C_FINGERS = 4
 
 PWL_L       = 8.0
 PWL_FINGER  = 1.0
@@ -72,6 +75,7 @@ Q2_UNITS    = 8
 OTA_PAIR    = (8.0, 16.0)
 OTA_LOAD    = (10.0, 10.0)
 TAIL        = (2.0, 12.0)
+TAIL_DIODE  = (1.0, 12.0)
 M7C         = (2.0, 2.0)
 M8C         = (4.0, 2.0)
 M10         = (2.0, 8.0)
@@ -270,6 +274,8 @@ ptat_groups = [
     ptat_group("XM4", "nout", UNIT_FINGER, M4_FINGERS),
     ptat_group("XM6", "n7c", UNIT_FINGER, M6_FINGERS),
     ptat_group("XMs1", "nsense", UNIT_FINGER, MS1_FINGERS),
+    ptat_group("XMt1c", "ntail1", UNIT_FINGER, MT1C_FINGERS),
+    ptat_group("XMt2s", "ntail2", UNIT_FINGER, MT2S_FINGERS),
 ]
 for bit, fingers in enumerate(DAC_FINGERS):
     ptat_groups.append(ptat_group(f"XMdac{bit}", f"ndac{bit}", UNIT_FINGER, fingers))
@@ -290,7 +296,8 @@ def ctat_group(name, drain, fingers):
 
 ctat_groups = [ctat_group("XM3", "nc", M3_FINGERS),
                ctat_group("XM5", "nout", M5_FINGERS),
-               ctat_group("XM9", "npwl", M9_FINGERS)]
+               ctat_group("XM9", "npwl", M9_FINGERS),
+               ctat_group("XMt2c", "ntail2", MT2C_FINGERS)]
 
 
 def ctat_dummy():
@@ -363,10 +370,12 @@ for name, (inp, inn, out) in OTAS.items():
 # ------------------------------------------------------------------------------
 bias_row = [nmos(*TAIL, 1, ["vss", "vss"], "vss"),
             nmos(*TAIL, 1, ["vss", "iota"], "iota"),
-            nmos(*TAIL, 1, ["vss", "xa1_tail"], "iota"),
-            nmos(*TAIL, 1, ["vss", "xa2_tail"], "iota"),
+            nmos(*TAIL, 1, ["vss", "xa1_tail"], "ntail1"),
+            nmos(*TAIL, 1, ["vss", "xa2_tail"], "ntail2"),
             nmos(*TAIL, 1, ["vss", "iota"], "iota"),
             nmos(*TAIL, 1, ["vss", "vss"], "vss"),
+            nmos(*TAIL_DIODE, 1, ["vss", "ntail1"], "ntail1"),
+            nmos(*TAIL_DIODE, 1, ["vss", "ntail2"], "ntail2"),
             nmos(*M7C, 1, ["n7", "n7c"], "n7c"),
             nmos(*M8C, 1, ["n8", "npwl"], "n7c")]
 
