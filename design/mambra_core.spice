@@ -22,7 +22,7 @@ XMt1c    ntail1 a1out  vreg   vreg  sg13_lv_pmos w=10u     l=6u     ng=20  as=3.
 XMt1d    ntail1 ntail1 vss    vss   sg13_lv_nmos w=1u      l=12u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half a tail unit, A1 tail near 1 uA
 XMt2c    ntail2 a2out  vreg   vreg  sg13_lv_pmos w=8u      l=12u    ng=4   as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 4/40 of IC, CTAT copy finger
 XMt2d    ntail2 ntail2 vss    vss   sg13_lv_nmos w=1u      l=12u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half a tail unit, A2 tail near 1 uA
-XMt2s    ntail2 a1out  vreg   vreg  sg13_lv_pmos w=2u      l=6u     ng=4   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4/75 of IP, so A2 is biased once A1 has started the core
+XMt2s    ntail2 a1out  vreg   vreg  sg13_lv_pmos w=0.5u    l=6u     ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 1/75 of IP keeps A2 biased while IC is low; small, since IP in A2's load tilts VREF
 
 * A1 forces na = nb, A2 forces nc = nb
 xa1 vreg vss nb na a1out ntail1 mambra_ota
@@ -296,11 +296,12 @@ XMpds2   slope2 vreg   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.
 * Start-up
 *-------------------------------------------------------------------------------
 
-* Ms3 is a PMOS so that, once nsense is up, its gate sits above its source and it
-* leaks nothing into a1out.
+* Ms3 and Ms4 are PMOS so that, once nsense is up, each gate sits above its source
+* and leaks nothing into a1out or a2out.
 XMs1     nsense a1out  vreg   vreg  sg13_lv_pmos w=9.5u    l=6u     ng=19  as=3.23p ad=3.23p ps=19.68u pd=19.68u  $ IP/4, three times the sink at -40 C
 XMs2     nsense iota   vss    vss   sg13_lv_nmos w=0.5u    l=40u    ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs3     vss    nsense a1out  a1out sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pulls a1out down while the core is off
+XMs4     vss    nsense a2out  a2out sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pulls a2out down with a1out, so IC and A2's tail start together
 
 *-------------------------------------------------------------------------------
 * Post-filter and compensation

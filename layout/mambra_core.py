@@ -40,7 +40,7 @@ DAC_FINGERS = [1, 2, 4, 8, 16]
 M6_FINGERS  = 38
 MS1_FINGERS = 19
 MT1C_FINGERS = 20
-MT2S_FINGERS = 4
+MT2S_FINGERS = 1
 
 CTAT_L      = 12.0
 CTAT_FINGER = 2.0
@@ -418,7 +418,7 @@ pwl_copy_row += [pwl_copy("npwl", "npwl"), pwl_copy("ng0", "ntap"), pwl_copy("np
 pwl_copy_row += [pwl_copy(gate, "ntap") for gate in ("ng2", "ng1", "ng2")]
 pwl_copy_row += [pwl_copy("vreg", "vreg")]
 
-# Ms3 has its body on a1out, so it sits in a well of its own.
+# Ms3 and Ms4 have their bodies on a1out and a2out, so each sits in a well of its own.
 startup_row = [pmos(*SWITCH, 1, ["a1out", "vss"], "nsense")]
 
 # Q1 in the centre of a 3 by 3 array, so the schematic must keep eight Q2 devices
@@ -453,6 +453,7 @@ ROWS += [(row, "pmos", "vreg") for row in wrap(interleave(ctat_groups), ctat_dum
 ROWS += [(row, "pmos", "vreg") for row in wrap(misc_pmos)]
 ROWS.append((pwl_copy_row, "pmos", "vreg"))
 ROWS.append((startup_row, "pmos", "a1out"))
+ROWS.append(([pmos(*SWITCH, 1, ["a2out", "vss"], "nsense")], "pmos", "a2out"))
 
 # ------------------------------------------------------------------------------
 # Placement in x and channel contents
