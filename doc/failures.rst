@@ -513,6 +513,37 @@ Fix
   core does. The mismatch samples of the tc_samples row, the crossings and
   the extracted core were not run with the fix.
 
+2.12 IP in A2's tail tilted VREF after trim
+-------------------------------------------
+
+Symptom
+  With the tails of section 2.11 on the extracted core, the nominal TC after
+  trim rose from 2.7, 4.3 and 5.5 ppm/C to 3.9, 6.4 and 5.8 ppm/C at tt,
+  ss_cold and ff_hot (trim bench, no samples), and VREG ran 33 and 91 mV
+  above its command during the soft start at tt and ff_hot (startup bench).
+
+Cause
+  A review of the change found that XMt2s, 4/75 of IP into A2's tail diode,
+  made A2's load current 0.1 IC + 0.053 IP, so its load no longer ran at a
+  fixed ratio to the CTAT mirror. The IP share grows from -40 to 125 C
+  against IC, and the systematic offset that it leaves (about 0.06 mV of
+  VREF at -40 C and 0.21 mV at 125 C) is not PTAT-shaped, so the 27 C trim
+  turns it into a tilt of about 0.8 ppm/C. The same review found that A2,
+  with only 2 x 4/75 IP of tail current until a2out falls one threshold
+  below VREG, slews a2out slowly at power-up.
+
+Fix
+  XMt2s is one 0.5 um finger (1/75 of IP), enough to keep A2 biased while
+  IC is low, and a second start-up switch Ms4, like Ms3, pulls a2out down
+  while nsense is low, so IC and A2's tail start with IP. On the extracted
+  core the nominal TC after trim is 4.2, 5.5 and 4.8 ppm/C, A1 keeps 61.0,
+  58.3 and 62.5 degrees and A2 59.0, 57.9 and 63.0 degrees, and iota_sens
+  gives 0.0002, 0.0001 and 0.0006 mV per uA at tt, ss_cold and ff_hot.
+  VREG still runs 29 mV (tt) and 84 mV (ff_hot) above its command on the
+  10 us ramp of this revision's soft start, because the core draws up to
+  93 uA while it starts at a VREG of 0.6 to 0.8 V, the pass device falls
+  behind, and VREG then overtakes its command by 84 mV at 44 us (ff_hot).
+
 3 Bias
 ======
 
