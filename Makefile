@@ -12,7 +12,7 @@ MERGED  := build/extracted/mambra_core.merged.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us crossings trim-yield datasheet clean
+.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us crossings trim-yield slope-shape slope-sweeps datasheet clean
 
 all: check
 
@@ -27,6 +27,8 @@ help:
 	@echo "make npn-pair       npn pair against temperature at three corners (record)"
 	@echo "make ramp-1us       1 us supply ramp at ss_cold and ff_hot (record)"
 	@echo "make trim-yield     trim procedure on the model over 20,000 parts a corner (record)"
+	@echo "make slope-shape    nominal curve and PWL lift at tt for the slope procedure, mambra/nominal_shape.csv"
+	@echo "make slope-sweeps   every trim sample swept at its chosen slope code (record; CORNERS=tt ss_cold ff_hot)"
 	@echo "make crossings      shortest benches at the crossings of the ranges (record)"
 	@echo "make datasheet      benches of the datasheet curves at every corner, then doc/curve_*.png"
 	@echo "make clean          remove build/"
@@ -104,6 +106,28 @@ trim-yield: extract
 	signoff sim $(CONFIG) model trim -j $(JOBS) --out build/yield > build/yield.log 2>&1 || (tail -20 build/yield.log; exit 1)
 	@echo "# make trim-yield (signoff sim signoff/mambra.toml model trim, then python3 -m mambra.trim_yield), model fitted at each corner, run on $$(date -u +%F)" > $(RECORDS)/trim_yield.txt
 	$(PYTHON) -m mambra.trim_yield build/yield | tee -a $(RECORDS)/trim_yield.txt
+
+# Nominal shape that the slope procedure takes: the trim bench's nominal run at
+# tt writes it in its run folder. Run again whenever the core changes.
+# SIM_FLAGS=--schematic runs every cell from its schematic.
+SIM_FLAGS ?=
+slope-shape: extract
+	signoff sim $(CONFIG) trim --corner tt --samples 0 $(SIM_FLAGS) --out build/slope-shape > build/slope-shape.log 2>&1 || (tail -20 build/slope-shape.log; exit 1)
+	cp build/slope-shape/spec/trim/tt/nominal_shape.csv mambra/nominal_shape.csv
+
+# Every mismatch sample of the trim bench swept from -40 to 125 C at its chosen
+# slope code, outside CI (CI sweeps the nominal run and the worst samples only)
+CORNERS ?= tt ss_cold ff_hot
+slope-sweeps: extract
+	@mkdir -p $(RECORDS)
+	@echo "# make slope-sweeps (MAMBRA_SLOPE_SWEEPS=all signoff sim signoff/mambra.toml trim --samples 30$(if $(SIM_FLAGS), $(SIM_FLAGS)), then python3 -m mambra.slope_record), corners $(CORNERS), run on $$(date -u +%F)" > $(RECORDS)/slope_sweeps.txt
+	for corner in $(CORNERS); do \
+	  MAMBRA_SLOPE_SWEEPS=all signoff sim $(CONFIG) trim --corner $$corner --samples 30 -j $(JOBS) $(SIM_FLAGS) \
+	    --out build/slope-sweeps/$$corner > build/slope-sweeps-$$corner.log 2>&1; \
+	  $(PYTHON) -m mambra.slope_record build/slope-sweeps/$$corner $$corner >> $(RECORDS)/slope_sweeps.txt || exit 1; \
+	  tail -1 build/slope-sweeps-$$corner.log >> $(RECORDS)/slope_sweeps.txt; \
+	done
+	@cat $(RECORDS)/slope_sweeps.txt
 
 # Datasheet curves. The trim bench runs its 30 mismatch samples at each corner,
 # so the target takes about 26 minutes with JOBS=3.

@@ -21,7 +21,15 @@ rtrim2 pin2 trim2 1k
 rtrim3 pin3 trim3 1k
 rtrim4 pin4 trim4 1k
 
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra
+* slope pins at code 2
+vslope0 spin0 0 0
+vslope1 spin1 0 pwl(0 0 1u 0 1.001u {vdig})
+vslope2 spin2 0 0
+rslope0 spin0 slope0 1k
+rslope1 spin1 slope1 1k
+rslope2 spin2 slope2 1k
+
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 slope0 slope1 slope2 vref mambra
 
 .option method=gear reltol=1e-4
 .save v(vref) v(xdut.vreg) i(vsupply) v(xdut.vref_ldo)

@@ -44,7 +44,7 @@ def core_fixture(code, rail, rail_ripple, bias, bias_ripple, vdig):
         "rbias ibin iota 1k",
         "cload vref 0 2p",
         *pins(code, vdig),
-        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
+        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 slope0 slope1 slope2 vref mambra_core",
     ]
 
 
@@ -78,7 +78,7 @@ def blocks(vdd, ripple, vdig):
         "xbias vdd 0 vref_ldo vbp iota_out bias_ok mambra_bias",
         "xldo vdd 0 vref_ldo vbp bias_ok vreg mambra_ldo",
         "viota iota_out iota dc 0",
-        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 vref mambra_core",
+        "xcore vreg 0 iota trim0 trim1 trim2 trim3 trim4 slope0 slope1 slope2 vref mambra_core",
     ]
 
 
@@ -188,7 +188,7 @@ def model_deck(params, code, vdd, vdig, temp, body):
         "rsupply supply vdd 0.5",
         "cload vref 0 2p",
         *pins(code, vdig),
-        "nmodel vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra_model",
+        "nmodel vdd 0 trim0 trim1 trim2 trim3 trim4 slope0 slope1 slope2 vref mambra_model",
         f".model mambra_model mambra {values}",
         ".control",
         *body,

@@ -1,8 +1,12 @@
 # ------------------------------------------------------------------------------
-# bench_trim.py  trim at 27 C and 3.3 V, then sweep temperature
+# bench_trim.py  trims at 27 C and at the hot insertion, sweeps temperature
 # ------------------------------------------------------------------------------
-from . import bench, spice, tempco, trim
-from .fixture import RUNNING_VREF, dut, power_up_state, seed_lines, seeded_vref
+import csv
+import os
+
+from . import bench, slope_trim, spice, tempco, trim
+from .fixture import RUNNING_VREF, code_seeds, dut, power_up_state, seed_lines, seeded_vref
+from .slope_trim import SLOPE_DEFAULT, SLOPE_MAX, SLOPE_MIN, copy_ratio
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
@@ -20,6 +24,17 @@ BREAK_CURRENT_A = 10e-9
 # rppd model terms: drawn width bias, and head resistance times width
 RPPD_WIDTH_BIAS = 0.006e-6
 RPPD_HEAD_OHM_M = 35e-6
+
+# hot insertion of the slope trim
+HOT_TEMPS = (125.0, 85.0)
+HOT_CODES = (SLOPE_MIN, SLOPE_MAX)
+CONFIRM_STEP = SWEEP_STEP
+NOMINAL_SHAPE = bench.ROOT / "mambra" / "nominal_shape.csv"
+# Samples whose first-trim TC passes this get a full sweep at the chosen slope
+# code, as the nominal run does: the worst three or four of 30 at each corner.
+CHECK_TC_PPM = 15.0
+# MAMBRA_SLOPE_SWEEPS=all sweeps every sample at its chosen slope code (make slope-sweeps).
+SWEEP_ALL = "MAMBRA_SLOPE_SWEEPS"
 
 
 def trim_state(setup, code):
@@ -69,7 +84,7 @@ def sweep_points(results, prefix, labels):
     return points
 
 
-def trimmed_sweep(setup, code, sweep_vdd=None, state=None):
+def trimmed_sweep(setup, code, sweep_vdd=None, state=None, slope=SLOPE_DEFAULT):
     """VREF, nout and ntap from -40 to 125 C at one code, trimmed at 27 C and 3.3 V.
 
     The sweeps run at the corner's supply unless sweep_vdd is given. state is
@@ -77,19 +92,19 @@ def trimmed_sweep(setup, code, sweep_vdd=None, state=None):
     """
     sweep_vdd = setup["vdd"] if sweep_vdd is None else sweep_vdd
     state = trim_state(setup, code) if state is None else state
-    lines = seed_lines(state) + [
+    lines = seed_lines(code_seeds(state, code, slope, setup["vdig"])) + [
         ".control",
         "op",
-        "let trimmed = v(vref)",
-        'echo "RESULT vref_trim $&trimmed"',
+        "let trimmed = (v(vref) - 0.7) * 1e6",
+        'echo "RESULT vref_trim_uv $&trimmed"',
         f"alter vsupply dc = {sweep_vdd:g}",
     ]
     probes = {"vref": "v(vref)", "nout": "v(xdut.xcore.nout)", "ntap": "v(xdut.xcore.ntap)"}
     lines += sweep_lines("", probes) + [".endc"]
-    body = dut(TRIM_VDD, code, setup["vdig"]) + "\n".join(lines)
-    text = bench.deck("Mambra trimmed VREF from -40 to 125 C", setup["header"], setup["cells"], body,
-                      temp=TRIM_TEMP, vdd=TRIM_VDD)
-    results = spice.run(text, setup["folder"], "trim_sweep")
+    body = dut(TRIM_VDD, code, setup["vdig"], slope=slope) + "\n".join(lines)
+    text = bench.deck(f"Mambra trimmed VREF from -40 to 125 C, slope code {slope}", setup["header"], setup["cells"],
+                      body, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    results = spice.run(text, setup["folder"], "trim_sweep" if slope == SLOPE_DEFAULT else f"trim_sweep_slope{slope}")
 
     points = sweep_points(results, "", probes)
     temps = sorted(points)
@@ -99,7 +114,7 @@ def trimmed_sweep(setup, code, sweep_vdd=None, state=None):
     stopped = [temp for temp, value in zip(temps, vref) if value < RUNNING_VREF]
     if stopped:
         raise bench.BenchError(f"core not running in the temperature sweep at {stopped} C")
-    return results["vref_trim"], temps, vref, nout, ntap
+    return 0.7 + results["vref_trim_uv"] * 1e-6, temps, vref, nout, ntap
 
 
 def pwl_excess(nout, ntap):
@@ -143,14 +158,152 @@ def spice_number(text):
     return float(text)
 
 
+# ------------------------------------------------------------------------------
+# Hot trim of the PWL slope
+# ------------------------------------------------------------------------------
+def constructed(vref, lift, slope):
+    """VREF(T, k) = VREF(T, 1) + (k - 1) R4 INL(T): the PWL current enters R4 alone."""
+    k = copy_ratio(slope)
+    return [value + (k - 1) * extra for value, extra in zip(vref, lift)]
+
+
+def nominal_shape(temps, vref, lift):
+    """The default-code curve less its 27 C value, and R4 INL, as the slope procedure takes them."""
+    vref_27 = interpolate(temps, vref, TRIM_TEMP)
+    return [value - vref_27 for value in vref], list(lift)
+
+
+def interpolate(xs, ys, x):
+    for index in range(1, len(xs)):
+        if xs[index - 1] <= x <= xs[index]:
+            share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+            return ys[index - 1] + share * (ys[index] - ys[index - 1])
+    raise bench.BenchError(f"{x:g} lies outside {xs[0]:g} to {xs[-1]:g}")
+
+
+def write_shape(path, temps, curve, lift):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["temp_c", "curve_v", "lift_v"])
+        writer.writerows([f"{temp:g}", f"{value:.9g}", f"{extra:.9g}"] for temp, value, extra in zip(temps, curve, lift))
+
+
+def read_shape(path=NOMINAL_SHAPE):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        temps = [float(row["temp_c"]) for row in rows]
+        curve = [float(row["curve_v"]) for row in rows]
+        lift = [float(row["lift_v"]) for row in rows]
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise bench.BenchError(f"nominal shape {path}: {error}") from None
+    return temps, curve, lift
+
+
+def hot_vref(setup, code, state, slope):
+    """VREF at the hot insertion at one slope code, stepped up from the seeded 27 C state.
+
+    A cold-started operating point at 125 C can land in a false state, so the
+    deck solves at 27 C from the power-up seeds and steps up as the sweep does.
+    """
+    hot = HOT_TEMPS[0]
+    lines = seed_lines(code_seeds(state, code, slope, setup["vdig"])) + [
+        ".control",
+        "op",
+        f"alter vsupply dc = {setup['vdd']:g}",
+        f"dc temp {SWEEP_START} {hot:g} {CONFIRM_STEP}",
+        "let hot = v(vref)[length(v(vref)) - 1]",
+        'echo "RESULT vref_hot $&hot"',
+        ".endc",
+    ]
+    body = dut(TRIM_VDD, code, setup["vdig"], slope=slope) + "\n".join(lines)
+    text = bench.deck(f"Mambra VREF at {hot:g} C, slope code {slope}", setup["header"], setup["cells"], body,
+                      temp=TRIM_TEMP, vdd=TRIM_VDD)
+    reading = spice.run(text, setup["folder"], f"hot_slope{slope}")["vref_hot"]
+    if reading < RUNNING_VREF:
+        raise bench.BenchError(f"core not running at {hot:g} C at slope code {slope}")
+    return reading
+
+
+def slope_figures(setup, code, state, vref_trim, temps, vref, nout, ntap):
+    """Slope code from the hot insertion on the constructed curves, and its checks."""
+    lift = pwl_excess(nout, ntap)
+    nominal_run = not setup["seed"]
+    curve, _ = nominal_shape(temps, vref, lift)
+    write_shape(setup["folder"] / "nominal_shape.csv", temps, curve, lift)
+
+    shape_temps, shape_curve, shape_lift = read_shape()
+    try:
+        shape = slope_trim.Shape(shape_temps, shape_curve, shape_lift)
+    except slope_trim.SlopeTrimError as error:
+        raise bench.BenchError(f"nominal shape {NOMINAL_SHAPE}: {error}") from None
+
+    # procedure at each hot insertion, readings from the construction
+    tc_first = tempco.box_tc_ppm(temps, vref)
+    picked = {}
+    for hot in HOT_TEMPS:
+        index = temps.index(hot)
+        hot_a, hot_b = [(slope, constructed(vref, lift, slope)[index]) for slope in HOT_CODES]
+        picked[hot] = slope_trim.pick_slope(shape, vref_trim, hot, hot_a, hot_b)
+    slope, _, terms = picked[HOT_TEMPS[0]]
+    curves = {candidate: constructed(vref, lift, candidate) for candidate in slope_trim.SLOPE_CODES}
+    tc_both = tempco.box_tc_ppm(temps, curves[slope])
+    hot_index = temps.index(HOT_TEMPS[0])
+
+    figures = {
+        "slope_code": slope,
+        "tc_both_ppm": tc_both,
+        "tc_drop_ppm": tc_first - tc_both,
+        "lift_per_code_mv": terms["lift_per_k_v"] / 2 * 1e3,
+        "slope_code_85c": picked[85.0][0],
+        "tc_both_85c_ppm": tempco.box_tc_ppm(temps, curves[picked[85.0][0]]),
+    }
+
+    # confirmation at the hot insertion, at the chosen slope code
+    confirm = hot_vref(setup, code, state, slope)
+    figures["confirm_mv"] = (confirm - curves[slope][hot_index]) * 1e3
+    errors = [abs(confirm - curves[slope][hot_index])]
+
+    # full sweep against the construction; the default code is checked at the
+    # top code instead, since its sweep is the one the construction starts from
+    if nominal_run or tc_first > CHECK_TC_PPM or os.environ.get(SWEEP_ALL) == "all":
+        check = slope if slope != SLOPE_DEFAULT else SLOPE_MAX
+        _, check_temps, check_vref, _, _ = trimmed_sweep(setup, code, state=state, slope=check)
+        if check_temps != temps:
+            raise bench.BenchError("the check sweep has other temperatures than the default-code sweep")
+        errors += [abs(value - built) for value, built in zip(check_vref, curves[check])]
+        figures["check_code"] = check
+        figures["tc_swept_ppm"] = tempco.box_tc_ppm(temps, check_vref if check == slope else vref)
+    figures["construction_err_mv"] = max(errors) * 1e3
+
+    if nominal_run:
+        vref_27 = [seeded_vref(setup, state, code, TRIM_VDD, TRIM_TEMP, slope=candidate)
+                   for candidate in (SLOPE_MIN, SLOPE_DEFAULT, SLOPE_MAX)]
+        drift = [abs(value - interpolate(shape_temps, shape_curve, temp)) for temp, value in zip(temps, curve)]
+        figures.update({
+            "vref27_move_mv": (max(vref_27) - min(vref_27)) * 1e3,
+            "tc_off_ppm": tempco.box_tc_ppm(temps, curves[0]),
+            "vref_off_hot_v": curves[0][hot_index],
+            "lift_125c_mv": lift[hot_index] * 1e3,
+            "shape_drift_mv": max(drift) * 1e3,
+        })
+        with open(setup["folder"] / "slope_curves.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["temp_c"] + [f"slope{candidate}_v" for candidate in curves])
+            writer.writerows([f"{temp:g}"] + [f"{curves[candidate][index]:.9g}" for candidate in curves]
+                             for index, temp in enumerate(temps))
+    return figures
+
+
 def main():
     setup = bench.corner()
     nominal = trim_state(setup, trim.CODE_NOMINAL)
     readings = read_codes(setup, nominal)
     code_a, code_b = READ_CODES
     code, step, predicted = trim.pick_code(code_a, readings.get(f"vref_{code_a}"), code_b, readings.get(f"vref_{code_b}"))
-    # the code-16 state serves the sweep only at code 16, where it is the same power-up
-    state = nominal if code == trim.CODE_NOMINAL else None
+    # The code-16 power-up seeds every code: code_seeds moves its pin and DAC
+    # nodes to the trimmed code, and the sweep refuses a core that is not running.
+    state = nominal
     vref_trim, temps, vref, nout, ntap = trimmed_sweep(setup, code, state=state)
 
     sheet = {"bcs": 234.0, "wcs": 286.0}.get(setup["res"], 260.0)
@@ -167,6 +320,7 @@ def main():
         "vref_hot_v": vref[-1],
     }
     figures["t_break_c"] = t_break if t_break is not None else 999.0
+    figures.update(slope_figures(setup, code, state, vref_trim, temps, vref, nout, ntap))
     bench.report(figures)
 
 

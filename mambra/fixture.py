@@ -2,11 +2,18 @@
 # fixture.py  whole-circuit fixture for generated decks
 # ------------------------------------------------------------------------------
 from . import bench, spice
+from .slope_trim import SLOPE_DEFAULT, slope_bits
 from .trim import code_bits
 
 POWER_UP = "tran 60u 120u 0 20n"
+# A power-up that stops on a time step too small is run again with a 40 ns limit.
+# Only its end state is kept, and on one mismatch sample at tt the extracted core
+# stopped at 7 us with 20 ns and ran through with 40 ns.
+POWER_UP_RETRY = "tran 60u 120u 0 40n"
 # VREF below this after power-up means the core did not start
 RUNNING_VREF = 0.5
+# idle DAC unit, its source one source-gate voltage above vss
+DAC_IDLE_V = 0.45
 
 
 def seed_lines(voltages):
@@ -21,16 +28,54 @@ def seed_lines(voltages):
                                  if name.startswith("v(") and "#" not in name]
 
 
-def pins(code, vdig):
-    """Trim pins at a code, each driven through 1 kohm."""
+def code_seeds(state, code, slope, vdig):
+    """A power-up state moved to another trim code and slope code.
+
+    The pins, their buffers, the DAC steering nodes and the bank gates are set
+    to the new codes. Seeded with the old levels, the operating point misses
+    and falls back to the configuration's 200 us optran, which takes about
+    100 s and settles some 50 uV from the true operating point.
+    """
+    seeds = dict(state)
+    vreg = state.get("v(xdut.vreg)")
+    nout = state.get("v(xdut.xcore.nout)")
+    npwl = state.get("v(xdut.xcore.npwl)")
+    if None in (vreg, nout, npwl):
+        return seeds
+    levels = {}
+    for bit, level in enumerate(code_bits(code)):
+        levels.update({
+            f"v(pin{bit})": level * vdig,
+            f"v(trim{bit})": level * vdig,
+            f"v(xdut.xcore.bit{bit})": level * vreg,
+            f"v(xdut.xcore.bitn{bit})": (1 - level) * vreg,
+            f"v(xdut.xcore.ndac{bit})": nout if level else DAC_IDLE_V,
+        })
+    for bit, level in enumerate(slope_bits(slope)):
+        levels.update({
+            f"v(spin{bit})": level * vdig,
+            f"v(slope{bit})": level * vdig,
+            f"v(xdut.xcore.sbit{bit})": level * vreg,
+            f"v(xdut.xcore.sbitn{bit})": (1 - level) * vreg,
+            f"v(xdut.xcore.ng{bit})": npwl if level else vreg,
+        })
+    seeds.update({name: value for name, value in levels.items() if name in seeds})
+    return seeds
+
+
+def pins(code, vdig, slope=SLOPE_DEFAULT):
+    """Trim pins at a code and slope pins at a slope code, each driven through 1 kohm."""
     lines = []
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vtrim{bit} pin{bit} 0 dc {level * vdig:g}")
         lines.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
+    for bit, level in enumerate(slope_bits(slope)):
+        lines.append(f"vslope{bit} spin{bit} 0 dc {level * vdig:g}")
+        lines.append(f"rslope{bit} spin{bit} slope{bit} 1k")
     return lines
 
 
-def dut(vdd, code, vdig, vdd_ac=0, ramp_us=None):
+def dut(vdd, code, vdig, vdd_ac=0, ramp_us=None, slope=SLOPE_DEFAULT):
     """Mambra with its supply through 0.5 ohm, pins through 1 kohm and 2 pF on vref."""
     ramp = f" pwl(0 0 {ramp_us:g}u {vdd:g})" if ramp_us else ""
     lines = [
@@ -39,11 +84,11 @@ def dut(vdd, code, vdig, vdd_ac=0, ramp_us=None):
         "rsupply supply vdd 0.5",
         "cload   vref    0  2p",
         "",
-        "* trim pins",
+        "* trim and slope pins",
     ]
-    lines += pins(code, vdig) + [
+    lines += pins(code, vdig, slope) + [
         "",
-        "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra",
+        "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 slope0 slope1 slope2 vref mambra",
         "",
     ]
     return "\n".join(lines)
@@ -57,27 +102,38 @@ def power_up_state(setup, code, vdd=None, temp=None):
     a power-up at the same corner and code keeps it in the running state.
     """
     vdd = setup["vdd"] if vdd is None else vdd
-    name = f"power_up_code{code}"
-    raw = f"{name}.raw"
-    # the state is written before the reading is made, so that it holds circuit
-    # nodes alone: KLU aborts the run on a nodeset of a name that is no node
-    lines = [".option interp", ".control", POWER_UP, "set filetype=ascii", f"write {raw}",
-             "let started = v(vref)[length(time) - 1]", 'echo "RESULT started $&started"', ".endc"]
-    body = dut(vdd, code, setup["vdig"], ramp_us=10) + "\n".join(lines)
-    text = bench.deck(f"Mambra power-up state at code {code}", setup["header"], setup["cells"], body, temp=temp, vdd=vdd)
-    results = spice.run(text, setup["folder"], name)
+    for analysis, suffix in ((POWER_UP, ""), (POWER_UP_RETRY, "_retry")):
+        name = f"power_up_code{code}{suffix}"
+        raw = f"{name}.raw"
+        # the state is written before the reading is made, so that it holds circuit
+        # nodes alone: KLU aborts the run on a nodeset of a name that is no node
+        lines = [".option interp", ".control", analysis, "set filetype=ascii", f"write {raw}",
+                 "let started = v(vref)[length(time) - 1]", 'echo "RESULT started $&started"', ".endc"]
+        body = dut(vdd, code, setup["vdig"], ramp_us=10) + "\n".join(lines)
+        text = bench.deck(f"Mambra power-up state at code {code}", setup["header"], setup["cells"], body,
+                          temp=temp, vdd=vdd)
+        try:
+            results = spice.run(text, setup["folder"], name)
+            break
+        except spice.SimulationError as error:
+            if suffix or "Timestep too small" not in (setup["folder"] / f"{name}.log").read_text():
+                raise bench.BenchError(str(error)) from None
     if results["started"] < RUNNING_VREF:
         raise bench.BenchError(f"power-up at code {code}: circuit not started (vref {results['started']:.3f} V)")
     return spice.last_point((setup["folder"] / raw).read_text(), raw)
 
 
-def seeded_vref(setup, state, code, vdd, temp):
+def seeded_vref(setup, state, code, vdd, temp, slope=SLOPE_DEFAULT):
     """VREF at one code from an operating point seeded with a power-up state.
 
     The seeds serve only the first operating point of a deck, and a second op in
     the same deck can drop into the zero-current state, so each code gets a deck.
     """
-    lines = seed_lines(state) + [".control", "op", "let reading = v(vref)", 'echo "RESULT vref $&reading"', ".endc"]
-    body = dut(vdd, code, setup["vdig"]) + "\n".join(lines)
-    text = bench.deck(f"Mambra VREF at code {code}", setup["header"], setup["cells"], body, temp=temp, vdd=vdd)
-    return spice.run(text, setup["folder"], f"vref_code{code}")["vref"]
+    # echo prints six digits, so VREF is printed as microvolts from 0.7 V
+    lines = seed_lines(code_seeds(state, code, slope, setup["vdig"])) + [
+        ".control", "op", "let reading = (v(vref) - 0.7) * 1e6", 'echo "RESULT vref_uv $&reading"', ".endc"]
+    body = dut(vdd, code, setup["vdig"], slope=slope) + "\n".join(lines)
+    name = f"vref_code{code}" if slope == SLOPE_DEFAULT else f"vref_code{code}_slope{slope}_{temp:g}c"
+    text = bench.deck(f"Mambra VREF at code {code}, slope code {slope}", setup["header"], setup["cells"], body,
+                      temp=temp, vdd=vdd)
+    return 0.7 + spice.run(text, setup["folder"], name)["vref_uv"] * 1e-6

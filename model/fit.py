@@ -103,11 +103,11 @@ def softplus(x):
     return np.where(x > 0, x + np.log1p(np.exp(-np.abs(x))), np.log1p(np.exp(-np.abs(x))))
 
 
-def model_vref(params, temp_c, code):
+def model_vref(params, temp_c, code, slope=2):
     """VREF of the model at nout, at vdd_nom and without load, in V.
 
-    Mirrors the DC equations of the Verilog-A module mambra in the same order; the code is
-    the one the trim pins give when driven to full logic levels.
+    Mirrors the DC equations of the Verilog-A module mambra in the same order; the code and
+    the slope code are the ones the pins give when driven to full logic levels.
     """
     p = {**DC_DEFAULTS, **params}
     tk = np.asarray(temp_c, dtype=float) + KELVIN
@@ -122,6 +122,7 @@ def model_vref(params, temp_c, code):
     vctat = p["ctat_gain"] * vbe
     # PWL: R4 times a current that turns on smoothly above pwl_tbreak
     vpwl = p["pwl_slope"] * p["pwl_width"] * softplus((tk - KELVIN - p["pwl_tbreak"]) / p["pwl_width"])
+    vpwl = vpwl * np.asarray(slope, dtype=float) / 2
     # bias current and rail of the chip against those of the core-alone runs
     dt = tk - t0
     iota = p["iota0"] + p["iota_tc"] * dt + p["iota_tc2"] * dt ** 2

@@ -14,9 +14,9 @@
     I(x) <+ V(x) - tau * ddt(V(w)); \
     y = V(w) + n1 / tau * V(x) + n2 / tau * ddt(V(x));
 
-module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
-    inout vdd, vss, trim0, trim1, trim2, trim3, trim4, vref;
-    electrical vdd, vss, trim0, trim1, trim2, trim3, trim4, vref;
+module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, slope0, slope1, slope2, vref);
+    inout vdd, vss, trim0, trim1, trim2, trim3, trim4, slope0, slope1, slope2, vref;
+    electrical vdd, vss, trim0, trim1, trim2, trim3, trim4, slope0, slope1, slope2, vref;
     electrical nout;
     electrical lw1, lx1, lw2, lx2, lw3, lx3, lw4, lx4;
     electrical cw1, cx1, cw2, cx2, cw3, cx3;
@@ -53,7 +53,7 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
     parameter real vreg_tc2 = 0.0;                           // V/K^2
     parameter real krail = 0.0;                              // V/V
 
-    // trim pins, 1.2 V CMOS levels
+    // trim and slope pins, 1.2 V CMOS levels
     parameter real trim_vth = 0.6;                           // V
     parameter real trim_width = 0.02 from (0:inf);           // V
 
@@ -119,7 +119,7 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
         logic = 0.5 * (1 + tanh((v - vth) / (2 * width)));
     endfunction
 
-    real tk, t0, vt, code, share, dvbe, vptat, vbe, vctat, xpwl, vpwl, vdc;
+    real tk, t0, vt, code, slope, share, dvbe, vptat, vbe, vctat, xpwl, vpwl, vdc;
     real dt, iota, kiota, vreg, vbias;
     real y, tau, ymain;
 
@@ -135,6 +135,11 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
              + logic(V(trim3, vss), trim_vth, trim_width) * 8
              + logic(V(trim4, vss), trim_vth, trim_width) * 16;
 
+        // PWL copy ratio k from the slope pins, k = 1 at slope code 2
+        slope = logic(V(slope0, vss), trim_vth, trim_width)
+              + logic(V(slope1, vss), trim_vth, trim_width) * 2
+              + logic(V(slope2, vss), trim_vth, trim_width) * 4;
+
         // PTAT: dVBE over R1, copied at (ptat_base + code) of ptat_units, on R3 + R4
         share = (ptat_base + code) / ptat_units;
         dvbe = dvbe0 + dvbe_tc * (tk - t0) + dvbe_tc2 * (tk - t0) * (tk - t0);
@@ -144,12 +149,14 @@ module mambra(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
         vbe = vg0 - (vg0 - vbe0) * tk / t0 - xti * vt * ln(tk / t0);
         vctat = ctat_gain * vbe;
 
-        // PWL: R4 times a current that turns on smoothly above pwl_tbreak (softplus)
+        // PWL: R4 times a current that turns on smoothly above pwl_tbreak (softplus),
+        // copied k = slope / 2 times
         xpwl = (tk - `P_CELSIUS0 - pwl_tbreak) / pwl_width;
         if (xpwl > 0)
             vpwl = pwl_slope * pwl_width * (xpwl + ln(1 + exp(-xpwl)));
         else
             vpwl = pwl_slope * pwl_width * ln(1 + exp(xpwl));
+        vpwl = vpwl * slope / 2;
 
         // bias current and rail of the chip against those of the core-alone runs
         dt = tk - t0;

@@ -73,12 +73,13 @@ def test_ngspice_runs_the_va_as_the_python_equations(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     params = dict(KNOWN_DC, line_reg=3e-6)
     values = " ".join(f"{name}={value:.12g}" for name, value in params.items())
-    # code 24 with the high pins at the lowest logic level
+    # code 24 and slope code 3 (k = 1.5) with the high pins at the lowest logic level
     deck = "\n".join([
         "Mambra model against its Python twin",
         "vdd vdd 0 dc 3.3 ac 1",
         *[f"vt{bit} t{bit} 0 {1.08 if (24 >> bit) & 1 else 0}" for bit in range(5)],
-        "n1 vdd 0 t0 t1 t2 t3 t4 vref mambra_model",
+        *[f"vs{bit} s{bit} 0 {1.08 if (3 >> bit) & 1 else 0}" for bit in range(3)],
+        "n1 vdd 0 t0 t1 t2 t3 t4 s0 s1 s2 vref mambra_model",
         f".model mambra_model mambra {values}",
         ".control",
         "set num_threads=1",
@@ -111,7 +112,7 @@ def test_ngspice_runs_the_va_as_the_python_equations(tmp_path):
     ac = [[float(word) for word in line[1:]] for line in lines if line[:1] == ["AC"]]
     assert len(dc) == 12 and len(ac) == 13, done.stdout + done.stderr
     for temp, vref in dc:
-        assert 0.7 + vref * 1e-6 == pytest.approx(float(fit.model_vref(params, temp, 24)), abs=2e-7)
+        assert 0.7 + vref * 1e-6 == pytest.approx(float(fit.model_vref(params, temp, 24, slope=3)), abs=2e-7)
     frequency = np.array([row[0] for row in ac])
     gain = np.array([complex(row[1], row[2]) for row in ac])
     assert np.allclose(gain, fit.model_psrr(params, frequency), rtol=1e-4, atol=0)
