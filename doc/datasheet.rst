@@ -12,7 +12,8 @@ pre-regulator, and the pre-regulator supplies a Banba current-mode core. The
 core sums a PTAT current and a CTAT current in R3 + R4, adds a piecewise-linear
 (PWL) current at the R3/R4 tap above about 40 C, and filters the result with
 500 kOhm and 10 pF. A 5-bit trim of the PTAT weighting sets VREF to 0.700 V
-in steps of about 2.73 mV.
+in steps of about 2.73 mV, and a 3-bit slope code sets the size of the PWL
+current, trimmed at a hot insertion.
 
 The blocks are connected as shown below.
 
@@ -24,8 +25,8 @@ The blocks are connected as shown below.
                   | vreg (1.25 V)
                   v
               mambra_core --> vref (0.700 V)
-                  ^
-            trim4..trim0
+                ^       ^
+      trim4..trim0     slope2..slope0
 
 Every figure below names the run that made it and its netlist: the core is
 simulated as drawn and extracted (Magic, wiring capacitance, parallel fingers
@@ -37,14 +38,15 @@ come from the Verilog-A model.
 
 The pins are listed in the next table.
 
-============  =========  ===============================  ==========================================
-Pin           Direction  Level                            Function
-============  =========  ===============================  ==========================================
-vdd           supply     2.7 to 3.6 V                     shared rail, carries switching ripple
-vss           ground     0 V                              substrate and return
-trim4..trim0  input      1.2 V CMOS, 1.08 to 1.32 V high  PTAT weighting, binary, trim4 the MSB
-vref          output     0.700 V                          reference, about 609 kOhm source resistance
-============  =========  ===============================  ==========================================
+==============  =========  ===============================  ==========================================
+Pin             Direction  Level                            Function
+==============  =========  ===============================  ==========================================
+vdd             supply     2.7 to 3.6 V                     shared rail, carries switching ripple
+vss             ground     0 V                              substrate and return
+trim4..trim0    input      1.2 V CMOS, 1.08 to 1.32 V high  PTAT weighting, binary, trim4 the MSB
+slope2..slope0  input      1.2 V CMOS, 1.08 to 1.32 V high  PWL copy ratio k = code / 2, slope2 the MSB
+vref            output     0.700 V                          reference, about 609 kOhm source resistance
+==============  =========  ===============================  ==========================================
 
 3 Operating conditions
 ======================
@@ -57,8 +59,8 @@ Condition                  Range               Note
 =========================  ==================  ====================================
 Supply vdd                 2.7 to 3.6 V
 Temperature                -40 to 125 C        junction
-trim pins, high level      1.08 to 1.32 V      static; read by buffers on VREG
-trim pins, low level       0 V
+trim and slope pins, high  1.08 to 1.32 V      static; read by buffers on VREG
+trim and slope pins, low   0 V
 Load on vref               MOS gates, 2 pF     no DC load
 =========================  ==================  ====================================
 
@@ -68,13 +70,15 @@ maximum drain-source voltage of 1.5 V for the low-voltage MOS transistors,
 which the trim pins and the core see, and of 3.3 V for the high-voltage MOS
 transistors of the bias and the pre-regulator. Note that the specified
 supply range reaches 3.6 V, above the second figure; every bench runs to
-3.6 V, but no stress or lifetime check was made. The trim pins must stay
-within 0 to 1.5 V.
+3.6 V, but no stress or lifetime check was made. The trim and slope pins
+must stay within 0 to 1.5 V.
 
-The trim pins reach gates only, and an open pin is pulled to the level of
-code 16 (trim4 high, the others low). A pin may be driven before vdd is up:
-the startup bench drives trim4 at 1 us of a 10 us supply ramp. The pins'
-absolute maximum and sequencing limits remain open in the pending list.
+The trim and slope pins reach gates only. An open trim pin is pulled to the
+level of code 16 (trim4 high, the others low), and an open slope pin to the
+level of slope code 2 (slope1 high, the others low). A pin may be driven
+before vdd is up: the startup bench drives trim4 and slope1 at 1 us of a
+10 us supply ramp. The pins' absolute maximum and sequencing limits remain
+open in the pending list.
 
 4 Electrical characteristics
 ============================
@@ -146,6 +150,38 @@ Code   trim4..trim0               VREF change from code 16
 31     11111                      +41.0 mV
 =====  =========================  ==========================
 
+5.1 Hot trim of the PWL slope
+-----------------------------
+
+The PWL current is copied into R4 with the ratio k = code / 2 that the slope
+pins set. After the 27 C trim, VREF is read at 27 C at slope code 2 and at a
+hot insertion (125 C, or 85 C) at slope codes 0 and 7, and
+``mambra.slope_trim.pick_slope`` picks the code whose predicted box from -40
+to 125 C is smallest, from those readings and the nominal curve shape. The
+code only moves VREF above the breakpoint, so the 27 C trim holds.
+
+The slope code table is given below; the lift is the tt figure of the trim
+bench's nominal run.
+
+=====  ==============  ===  ==================================
+Code   slope2..slope0  k    VREF change at 125 C from code 2
+=====  ==============  ===  ==================================
+0      000             0    -0.87 mV (PWL off)
+1      001             0.5  -0.44 mV
+2      010             1    0 (nominal, open pins)
+3      011             1.5  +0.44 mV
+7      111             3.5  +2.18 mV
+=====  ==============  ===  ==================================
+
+Over 30 mismatch samples at each corner (``signoff sim signoff/mambra.toml
+trim --samples 30``, with the core extracted from the layout that carries
+the slope bank), the box TC after both trims is at most 11.7, 12.6 and
+12.4 ppm/C at tt, ss_cold and ff_hot, against at most 22.1, 20.0 and
+18.7 ppm/C after the 27 C trim alone, and no sample is worse after the hot
+trim. VREF at 27 C moves by less than 1 uV over the slope codes. With the
+PWL current off, the nominal TC is 9.97 ppm/C at tt. The tc rows of
+section 4 judge the 27 C trim at slope code 2.
+
 6 Application notes
 ===================
 
@@ -154,7 +190,8 @@ and the 500 kOhm post-filter), so a DC load of 1 nA moves VREF by about
 0.6 mV, and a switched load couples into the 10 pF filter capacitor.
 
 An open trim pin reads the level of code 16, which gives VREF within the
-untrimmed spread. A trimmed part needs its code held on the pins.
+untrimmed spread. A trimmed part needs its code held on the pins. Open slope
+pins give slope code 2, the PWL correction of the untrimmed design.
 
 Supply ripple is rejected by at least 54.9 dB from 100 kHz to 10 MHz, where
 switching regulators put their ripple. The rejection near 100 to 300 kHz is

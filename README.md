@@ -5,7 +5,9 @@ IHP SG13G2. It runs from a shared 2.7 to 3.6 V rail over -40 to 125 C. A
 supply-independent beta multiplier biases a 1.25 V pre-regulator, and the
 pre-regulator supplies a Banba current-mode core with piecewise-linear (PWL)
 curvature correction above about 40 C. A 5-bit trim of the PTAT weighting,
-brought out on five pins, sets VREF to 0.700 V in steps of about 2.7 mV.
+brought out on five pins, sets VREF to 0.700 V in steps of about 2.7 mV, and a
+3-bit code on three more pins sets the size of the PWL correction, trimmed at
+a hot insertion.
 
 Every block is a SPICE subcircuit written by hand, and the whole circuit is
 simulated at transistor level in ngspice with the kit's models. The core
@@ -34,20 +36,22 @@ the pre-regulator are not drawn yet and are simulated from their schematics.
 | mambra_core                                               |
 | npn pair 1:8 at 8:1 current, A1 and A2 (mambra_ota),      |
 | PTAT and CTAT mirrors, PWL branch, 5-bit DAC,             |
-| 500 kOhm + 10 pF filter                                   |----> vref (0.700 V)
-+---+-------------------------------------------------------+
-    |
-  trim4..trim0 (1.2 V logic, static)
+| PWL copy bank, 500 kOhm + 10 pF filter                    |----> vref (0.700 V)
++---+----------------------------+--------------------------+
+    |                            |
+  trim4..trim0                 slope2..slope0
+  (1.2 V logic, static)        (1.2 V logic, static)
 ```
 
 The pins are listed in the next table.
 
-| Pin          | Direction | Level                         | Function                               |
-|--------------|-----------|-------------------------------|----------------------------------------|
-| vdd          | supply    | 2.7 to 3.6 V                  | shared rail, carries switching ripple  |
-| vss          | ground    | 0 V                           | substrate and return                   |
-| trim4..trim0 | input     | 1.2 V CMOS (1.08 to 1.32 V)   | PTAT weighting, binary, code 16 is nominal; open pins read code 16 |
-| vref         | output    | 0.700 V                       | drives gates only, 2 pF load in every bench |
+| Pin            | Direction | Level                       | Function                                                                              |
+|----------------|-----------|-----------------------------|---------------------------------------------------------------------------------------|
+| vdd            | supply    | 2.7 to 3.6 V                | shared rail, carries switching ripple                                                 |
+| vss            | ground    | 0 V                         | substrate and return                                                                  |
+| trim4..trim0   | input     | 1.2 V CMOS (1.08 to 1.32 V) | PTAT weighting, binary, code 16 is nominal; open pins read code 16                    |
+| slope2..slope0 | input     | 1.2 V CMOS (1.08 to 1.32 V) | PWL copy ratio k = code / 2, binary, code 2 (k = 1) is nominal; open pins read code 2 |
+| vref           | output    | 0.700 V                     | drives gates only, 2 pF load in every bench                                           |
 
 ## 2 Results
 
@@ -142,12 +146,94 @@ to the five pins. The trim bench runs this procedure on every mismatch sample,
 reads VREF at the picked code and sweeps the temperature from -40 to 125 C
 for the box-method TC.
 
-### 2.2 Model
+### 2.2 Hot trim of the PWL slope
 
-model/mambra.va is a Verilog-A model of VREF against temperature, supply and
-trim code with the pins of mambra. It writes VREF as the PTAT share (dVBE
-against code and temperature), the CTAT share (VBE with its curvature), the
-PWL lift above a smooth breakpoint, and the core's sensitivity to the bias
+The PWL current is copied into R4 by a bank of seven PMOS units, each equal to
+one of the two units of the diode M10, so the copy ratio is k = code / 2 for
+slope codes 0 to 7 on slope2..slope0. Code 0 turns the correction off, and
+code 2 (k = 1, the open-pin level) is the untrimmed design. Below the
+breakpoint the bank carries no current, so the slope code leaves VREF at 27 C
+where the first trim put it.
+
+The slope code is set after the 27 C trim. With the trim code applied and the
+slope pins at code 2, VREF is read at 27 C. The part is then read at the hot
+insertion, 125 C, at slope codes 0 and 7, and the code is picked by
+
+```
+shape = mambra.slope_trim.Shape(temps, curve, lift)      # mambra/nominal_shape.csv
+code, boxes, terms = mambra.slope_trim.pick_slope(shape, vref_27, 125, (0, vref_hot_0), (7, vref_hot_7))
+```
+
+An insertion at 85 C is read the same way with 85 in place of 125, and any
+two different codes may be read. The shape is the nominal curve at k = 1 less
+its 27 C value and the PWL voltage on R4 at k = 1, both from the trim bench's
+nominal run at tt (`make slope-shape`, to be run again whenever the core
+changes). The procedure takes the lift per unit of k from the two hot
+readings and scales the nominal PWL shape by it, takes the offset from the
+27 C reading and a linear tilt from what the hot reading leaves against the
+nominal shape, and picks the code whose predicted VREF has the smallest box
+from -40 to 125 C. Codes within 80 uV of the smallest predicted box count as
+equal, and the one nearest code 2 is taken, because a sample's curve departs
+from the nominal shape near the breakpoint by tens of microvolts. The procedure refuses a missing,
+garbled or out-of-range reading, an insertion below 60 C, and readings whose
+lift per unit of k lies outside 0.3 to 3 times the nominal lift (readings
+swapped between the codes, or a dead PWL branch). When the hot insertion
+comes first, at the untrimmed code 16, each hot reading is moved to the
+trimmed code by `mambra.slope_trim.after_ptat_trim(vref_hot, code - 16,
+step)`, which scales the 27 C trim step by absolute temperature.
+
+The trim bench runs the procedure on every mismatch sample without a second
+temperature sweep. Because the PWL current enters R4 alone, VREF(T, k) =
+VREF(T, 1) + (k - 1) R4 INL(T) is built from the default-code sweep and its PWL
+voltage, and the hot readings are taken from it. The chosen code is confirmed
+by one operating point at 125 C at that code, seeded at 27 C and stepped up
+in 5 C steps. The nominal run, and every sample whose TC after the first trim
+passes 15 ppm/C, is also swept from -40 to 125 C at the chosen code (at code
+7 where code 2 is kept). The construction overstates the added lift by about
+1.5%, because the conductance of the output copies into R3 + R4 takes that
+share back. `make slope-sweeps` sweeps every sample at its chosen code and
+keeps the result in doc/records/ (the slope sweep record).
+
+The figures of the slope trim are given in the next table. They come from
+`signoff sim signoff/mambra.toml trim --samples 30` at each corner, with the
+core extracted from the layout that carries the slope bank and the bias and
+the pre-regulator as schematics. The nominal figures are those of the run
+without mismatch, and the sample figures span the 30 fixed-seed samples.
+
+| Figure                                                     | tt             | ss_cold        | ff_hot         |
+|------------------------------------------------------------|----------------|----------------|----------------|
+| slope code picked, nominal                                 | 2              | 2              | 1              |
+| VREF at 27 C, largest move over slope codes 0, 2, 7 (uV)   | 0.18           | 0.04           | 0.89           |
+| TC with the PWL current off (k = 0), nominal (ppm/C)       | 9.97           | 7.83           | 7.27           |
+| PWL lift at 125 C at k = 1, nominal (mV)                   | 0.872          | 0.837          | 0.918          |
+| lift per slope code at 125 C, nominal (mV)                 | 0.436          | 0.418          | 0.459          |
+| lift per slope code at 125 C, samples (mV)                 | 0.38 to 0.50   | 0.36 to 0.49   | 0.41 to 0.52   |
+| TC after the 27 C trim, samples (ppm/C)                    | 2.8 to 22.1    | 3.0 to 20.0    | 2.4 to 18.7    |
+| TC after both trims, samples (ppm/C)                       | 1.3 to 11.7    | 2.1 to 12.6    | 1.4 to 12.4    |
+| TC gained by the hot trim, least over samples (ppm/C)      | 0              | 0              | 0              |
+| slope codes picked, samples                                | 0 to 6         | 0 to 6         | 0 to 5         |
+| construction against the nominal sweep (mV)                | 0.032 (code 7) | 0.031 (code 7) | 0.007 (code 1) |
+| construction against sweeps and 125 C points, samples (mV) | 0.034          | 0.033          | 0.032          |
+
+With the 85 C insertion in place of the 125 C one, the samples reach at most
+the same TC after both trims at tt and ss_cold (11.7 and 12.6 ppm/C) and
+12.4 ppm/C at ff_hot. The nominal curve at tt is given below for the
+PWL current off, the default code and the top code (VREF in mV, from the
+construction of the nominal run).
+
+| Temperature (C) | -40     | 0       | 25      | 40      | 60      | 85      | 105     | 125     |
+|-----------------|---------|---------|---------|---------|---------|---------|---------|---------|
+| code 0, k = 0   | 698.777 | 699.068 | 699.073 | 699.019 | 698.865 | 698.596 | 698.306 | 697.937 |
+| code 2, k = 1   | 698.777 | 699.068 | 699.073 | 699.037 | 699.074 | 699.054 | 698.967 | 698.809 |
+| code 7, k = 3.5 | 698.777 | 699.068 | 699.073 | 699.082 | 699.597 | 700.198 | 700.619 | 700.990 |
+
+### 2.3 Model
+
+model/mambra.va is a Verilog-A model of VREF against temperature, supply,
+trim code and slope code with the pins of mambra. It writes VREF as the PTAT
+share (dVBE against code and temperature), the CTAT share (VBE with its
+curvature), the PWL lift above a smooth breakpoint times k from the slope
+pins (fitted at k = 1), and the core's sensitivity to the bias
 current and the rail that the chip gives it, behind the output resistance and
 the post-filter. Its supply rejection is three pole-zero networks built from
 ddt: the pre-regulator times the core, and the bias current into the core.
@@ -202,8 +288,9 @@ The last line that `make check` prints is the sign-off verdict. `.ci/run`
 installs make and then runs `make check`. `make help` lists the other
 targets: one bench at one corner, the core layout and its picture, the
 project's rule script, the records kept in `doc/records/` (npn pair, 1 us
-supply ramp, the crossings of the ranges from `benches/crossings.toml`, and
-the trim yield on the model), and `make datasheet`, which runs the benches of
+supply ramp, the crossings of the ranges from `benches/crossings.toml`, the
+trim yield on the model, and the full sweeps of the slope trim), the nominal
+shape of the slope trim (`make slope-shape`), and `make datasheet`, which runs the benches of
 the datasheet's curves and draws them with `doc/curves.py`. The datasheet is
 doc/datasheet.rst.
 After a whole run, `python3 doc/results.py` writes the results table above.
@@ -216,7 +303,7 @@ The project is laid out as shown in the next table.
 |-------------|-------------------------------------------------------------|
 | design/     | one subcircuit a block, and the top level mambra            |
 | benches/    | ngspice decks of the benches, crossings configuration       |
-| mambra/     | trim procedure, box-method TC, loop-gain and command benches, trim yield |
+| mambra/     | trim and slope trim procedures, nominal shape of the slope trim, box-method TC, loop-gain and command benches, trim yield |
 | model/      | Verilog-A model and its fit                                 |
 | layout/     | core layout script, its picture, LU.b and wide-metal rules, finger merge of the extraction |
 | signoff/    | configuration, locked limits and the pending list           |
