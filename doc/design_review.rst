@@ -500,10 +500,105 @@ in the next table.
        VREF through the bias current is -57 dB at 100 kHz, against -53 dB
        through the pre-regulator (both before the post-filter).
      - medium
-     - None in this revision; the cause is not isolated yet. The first
-       suspect is the systematic offset of the five-transistor OTAs, whose
-       outputs sit at the gate voltages of the mirrors they drive while their
-       diode loads sit elsewhere. The model carries the path (kiota and the
-       bias network), and the item is open in the pending list.
-     - model bench, parameters kiota0 and bias_reg
-     - kiota0 1729 V/A at tt; model and circuit PSRR within 0.2 dB at tt
+     - The cause is the systematic offset of the five-transistor OTA: the
+       tail current sets its diode load's source-gate voltage, while its
+       output sits at the gate of the core mirror that it drives, and the
+       NMOS pair's intrinsic gain of about 50 turns the difference into an
+       input error. A1's tail gave 1.49 and A2's 0.40 mV per uA at tt, the
+       start-up sink and the pairs' gate current nothing (design failures,
+       2.11). Each tail is now biased from a copy of the current that its
+       OTA sets (A1 from IP, A2 from IC), and iota biases only the start-up
+       sink.
+     - iota_sens bench, row iota_sens; model bench, parameter kiota0
+     - 0.0002, 0.0001 and 0.0006 mV per uA at tt, ss_cold and ff_hot on the
+       extracted core (1.91, 1.52 and 2.63 before)
+
+12 Review of the core changes
+============================
+
+The tail bias of M1 and the slope bank were reviewed by reading and hand
+calculation, from the specification and the changed plan only. The findings
+are kept in the next table, with the run that answers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Figure
+   * - T1
+     - A2's tail copy of IP (4/75 IP beside 4/40 IC) leaves A2's load
+       current not proportional to IC. The systematic offset it leaves grows
+       from about 0.06 mV of VREF at -40 C to 0.21 mV at 125 C, which the
+       27 C trim turns into about 0.8 ppm/C of tilt.
+     - medium
+     - The IP copy is one 0.5 um finger (1/75 IP), and Ms4 pulls a2out down
+       with a1out while the core is off, so IC and A2's tail start with IP
+       (design failures, 2.12).
+     - trim bench, rows tc and tc_samples
+     - nominal TC after trim 4.2, 5.5 and 4.8 ppm/C (3.9, 6.4 and 5.8 with
+       the 4/75 copy)
+   * - T2
+     - With 2 x 4/75 IP of tail current until a2out falls one threshold,
+       A2 slews its 10 to 20 pF output in 21 to 56 us at power-up, against
+       4.5 to 9 us before, and settling at ss_cold rose to 94 us.
+     - medium
+     - Ms4, as for T1.
+     - startup, startup_slow and startup_1us benches, settling rows
+     - see the settling rows of the results table
+   * - T3
+     - The new tail paths (output to tail through XMt1c, XMt2c) act as a
+       negative conductance above the load mirror's pole, and A1 fell to
+       49.2 degrees at ss_cold on the schematic; ff_hot was not run.
+     - medium
+     - None needed. On the extracted core A1 keeps 61.0, 58.3 and 62.5
+       degrees and A2 59.0, 57.9 and 63.0 degrees at tt, ss_cold and
+       ff_hot, worst over codes 0, 16 and 31.
+     - core_loop bench, rows a1_pm and a2_pm
+     - as in the fix column
+   * - T4
+     - From the figures of the first slope-bank runs, the ng1 units gave 12%
+       less lift than the others at ss_cold (0.33 against 0.376 mV a unit
+       at 115 C), which would break the 0.05 mV construction of VREF(T, k)
+       at code 0.
+     - medium
+     - Not reproduced. On the core with the tail change, slope codes 0, 1, 2
+       and 4 at 115 C (ss_cold, core alone) step by 0.3655 mV a unit to
+       within 1 uV; the first runs mixed operating points taken at different
+       temperatures.
+     - trim bench, rows slope_construction and slope_construction_samples
+     - see the results table
+   * - T5
+     - The 0.5/40 um open-pin pulls draw about 1.35 uA from a pin driven
+       against them, and the slope1 follower draws it from VREG at codes
+       0, 1, 4 and 5.
+     - low
+     - None. The pulls are the trim pins' own design. At the default code
+       no slope pull conducts, and a change of slope code moves VREF at
+       27 C by under 1 uV on the whole circuit.
+     - trim bench, row slope_vref27; startup bench, idd
+     - see the results table
+   * - T6
+     - An open slope1 rests one threshold below VREG and may read near the
+       first inverter's trip point at ss, -40 C, VREG 1.1 V.
+     - low
+     - None beyond the trim4 pin, which uses the same pull. The open-pin
+       bench reads the bank's bits at every corner.
+     - open_pins bench, rows slope_open and vref_open
+     - slope code 2 read at every corner
+   * - T7
+     - iota now biases only the start-up sink (about 75 nA) from 2 uA, and
+       the iota_sens row no longer sees the OTA's own sensitivity to its
+       tail current.
+     - low
+     - The 2 uA is kept, because the bias block's iota copy and the op_iota
+       zero-current check are sized for it, and the supply current stays
+       within its budget. The OTA's sensitivity to its own tail remains,
+       but the tail now follows IP and IC, which the trim and the curvature
+       design already carry.
+     - iota_sens and idd rows
+     - see the results table
