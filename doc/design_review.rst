@@ -567,9 +567,9 @@ are kept in the next table, with the run that answers each.
        at code 0.
      - medium
      - Not reproduced. On the core with the tail change, slope codes 0, 1, 2
-       and 4 at 115 C (ss_cold, core alone) step by 0.3655 mV a unit to
-       within 1 uV; the first runs mixed operating points taken at different
-       temperatures.
+       and 4 at 115 C (ss_cold, core alone, schematic) step by 0.3655 mV a
+       unit to within 1 uV. The first figures came from runs on the core
+       before the tail change, whose cause was not traced.
      - trim bench, rows slope_construction and slope_construction_samples
      - see the results table
    * - T5
