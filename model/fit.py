@@ -79,6 +79,8 @@ PWL_LOW_V = -1e-3
 PWL_HIGH_V = 10e-3
 CORE_RESIDUAL_V = 0.2e-3
 PWL_RESIDUAL_V = 0.05e-3
+# VREF readings of the bias-current runs resolve about 1 uV, a few V/A of sensitivity
+KIOTA_FLOOR = 20.0
 WIDTH_LOW_K = 0.05
 WIDTH_HIGH_K = 30.0
 BREAKPOINT_STEPS = 200
@@ -292,14 +294,17 @@ def fit_core(vref_by_code, pwl=None):
     return p
 
 
-def quadratic(points, name, tref, low, high):
-    """Coefficients a0, a1, a2 of a0 + a1 dT + a2 dT^2 through (temp_c, value) points."""
+def quadratic(points, name, tref, low, high, floor=0.0):
+    """Coefficients a0, a1, a2 of a0 + a1 dT + a2 dT^2 through (temp_c, value) points.
+
+    floor is the residual that the points' own resolution allows, in their unit.
+    """
     temp_c, value = as_points(points, name, low, high)
     coefficients = np.polyfit(temp_c - tref, value, 2)
     residual = value - np.polyval(coefficients, temp_c - tref)
     span = float(np.max(value) - np.min(value))
     worst = float(np.max(np.abs(residual)))
-    if not math.isfinite(worst) or worst > 0.05 * span + 1e-3 * float(np.max(np.abs(value))):
+    if not math.isfinite(worst) or worst > 0.05 * span + 1e-3 * float(np.max(np.abs(value))) + floor:
         raise FitError(f"{name} is not a quadratic in temperature (residual {worst:.4g})")
     return [float(c) for c in coefficients[::-1]]
 
@@ -314,7 +319,7 @@ def fit_bias_terms(iota_points, vreg_points, kiota_points, krail_points, iota_re
     """
     tref = DC_DEFAULTS["tref"]
     iota = quadratic(iota_points, "bias current", tref, 0.1e-6, 20e-6)
-    kiota = quadratic(kiota_points, "bias current sensitivity", tref, -1e5, 1e5)
+    kiota = quadratic(kiota_points, "bias current sensitivity", tref, -1e5, 1e5, KIOTA_FLOOR)
     vreg = quadratic(vreg_points, "rail", tref, 0.8, 2.0)
     _, krail_v = as_points(krail_points, "rail sensitivity", -1.0, 1.0)
     return {
@@ -493,8 +498,13 @@ def quadratics(roots):
     return sorted(factors, key=lambda factor: abs(factor[1]) ** -0.5)
 
 
-def fit_block(points, name, block, count, deembed=None):
-    """DC gain and section parameters of one block from its AC points."""
+def fit_block(points, name, block, count, deembed=None, beside=None):
+    """DC gain and section parameters of one block from its AC points.
+
+    beside, when given, is a response at the same frequencies that adds to this
+    one at the output; the fit is then judged on the sum, so that a path far
+    below it may be fitted loosely.
+    """
     frequency, gain = as_response(points, name)
     if deembed is not None:
         gain = gain / deembed(frequency)
@@ -506,7 +516,7 @@ def fit_block(points, name, block, count, deembed=None):
         params.update({f"{section}_n1": numerator[0], f"{section}_n2": numerator[1],
                        f"{section}_d1": denominator[0], f"{section}_d2": denominator[1]})
     model = dc_gain * network(params, block, count, frequency)
-    error = model / gain
+    error = model / gain if beside is None else (model + beside) / (gain + beside)
     worst_db = float(np.max(np.abs(20 * np.log10(np.abs(error)))))
     worst_deg = float(np.max(np.abs(np.degrees(np.angle(error)))))
     if not (worst_db <= PSRR_RESIDUAL_DB and worst_deg <= PSRR_RESIDUAL_DEG):
@@ -533,8 +543,15 @@ def fit_psrr(points_ldo, points_core, load_capacitance=0.0, points_bias=None):
     params.update(core_params)
     params["line_reg"] = ldo_gain * core_gain
     if points_bias is not None:
+        # The bias path is judged beside the pre-regulator's, since the model adds them.
+        frequency, ldo = as_response(points_ldo, "ldo")
+        _, core = as_response(points_core, "core")
+        bias_frequency, _ = as_response(points_bias, "bias")
+        if len(bias_frequency) != len(frequency) or not np.allclose(bias_frequency, frequency, rtol=1e-6):
+            raise FitError("bias: AC points at other frequencies than the pre-regulator's")
+        beside = ldo * core / nout_loading({}, frequency, load_capacitance)
         bias_gain, bias_params = fit_block(points_bias, "bias", "bias", BIAS_SECTIONS,
-                                           deembed=lambda f: nout_loading({}, f, load_capacitance))
+                                           deembed=lambda f: nout_loading({}, f, load_capacitance), beside=beside)
         params.update(bias_params)
         params["bias_reg"] = bias_gain
     return params

@@ -249,6 +249,20 @@ def test_psrr_fit_recovers_the_bias_path():
     assert np.max(np.abs(20 * np.log10(np.abs(got / expected)))) < 0.01
 
 
+def test_psrr_fit_judges_a_small_bias_path_beside_the_pre_regulator():
+    known = dict(fit.PSRR_DEFAULTS)
+    ldo, core = synthetic_blocks(known)
+    through_ldo = np.array([a * b for (_, a), (_, b) in zip(ldo, core)])
+    rng = np.random.default_rng(7)
+    noise = through_ldo * 10 ** (-45 / 20) * np.exp(2j * np.pi * rng.random(len(FREQUENCIES)))
+    params = fit.fit_psrr(ldo, core, load_capacitance=LOAD_F, points_bias=list(zip(FREQUENCIES, noise)))
+    assert abs(params["bias_reg"]) < 1e-2 * abs(params["line_reg"])
+    with pytest.raises(fit.FitError, match="bias"):
+        fit.fit_psrr(ldo, core, load_capacitance=LOAD_F, points_bias=list(zip(FREQUENCIES, noise * 100)))
+    with pytest.raises(fit.FitError, match="other frequencies"):
+        fit.fit_psrr(ldo, core, load_capacitance=LOAD_F, points_bias=list(zip(FREQUENCIES * 2, noise)))
+
+
 def test_psrr_fit_of_the_circuit_at_tt():
     rows = read_csv("model_ac_tt.csv")
     ldo = [(f, complex(a, b)) for f, a, b, _, _ in rows]
