@@ -12,7 +12,7 @@ MERGED  := build/extracted/mambra_core.merged.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us crossings trim-yield datasheet clean
+.PHONY: all help deps check test layout layout-png extract signoff sim pending rules npn-pair ramp-1us ramp-1ms dropout crossings trim-yield datasheet clean
 
 all: check
 
@@ -26,6 +26,8 @@ help:
 	@echo "make rules          own LU.b and wide-metal measurement on the core GDS"
 	@echo "make npn-pair       npn pair against temperature at three corners (record)"
 	@echo "make ramp-1us       1 us supply ramp at ss_cold and ff_hot (record)"
+	@echo "make ramp-1ms       1 ms supply ramp at ss_cold, settling and restart peak (record)"
+	@echo "make dropout        regulation loss, re-hold and release on a slow dip at three corners (record)"
 	@echo "make trim-yield     trim procedure on the model over 20,000 parts a corner (record)"
 	@echo "make crossings      shortest benches at the crossings of the ranges (record)"
 	@echo "make datasheet      benches of the datasheet curves at every corner, then doc/curve_*.png"
@@ -90,6 +92,18 @@ ramp-1us:
 	for corner in ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) startup_1us --corner $$corner; \
 	done 2>&1 | tee $(RECORDS)/ramp_1us.txt
+
+# 1 ms supply ramp at the slow cold corner, outside CI
+ramp-1ms:
+	@mkdir -p $(RECORDS)
+	@echo "# make ramp-1ms (signoff sim signoff/mambra.toml startup_1ms --corner ss_cold), extracted core, run on $$(date -u +%F)" > $(RECORDS)/ramp_1ms.txt
+	signoff sim $(CONFIG) startup_1ms --corner ss_cold --out build/ramp_1ms 2>&1 | tee -a $(RECORDS)/ramp_1ms.txt
+
+# supply levels of regulation loss, re-hold and release on a 2 mV/us dip, outside CI
+dropout:
+	@mkdir -p $(RECORDS)
+	@echo "# make dropout (signoff sim signoff/mambra.toml dropout), extracted core, run on $$(date -u +%F)" > $(RECORDS)/dropout.txt
+	signoff sim $(CONFIG) dropout -j 2 --out build/dropout 2>&1 | tee -a $(RECORDS)/dropout.txt
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: extract

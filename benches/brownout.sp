@@ -39,14 +39,17 @@ meas tran bias_ok_dip_v max v(xdut.bias_ok) from=260u to=300u
 meas tran vldo_dip max v(xdut.vref_ldo) from=290u to=300u
 let vldo_dip_mv = vldo_dip * 1000
 
-* restart
+* restart peak against the final rail
 meas tran vreg_restart_v max v(xdut.vreg) from=300u to=600u
+meas tran vreg_final avg v(xdut.vreg) from=590u to=600u
+let vreg_overshoot_mv = (vreg_restart_v - vreg_final) * 1000
 meas tran vref_v avg v(vref) from=590u to=600u
 
 echo "vref_before_v = $&vref_before_v"
 echo "bias_ok_dip_v = $&bias_ok_dip_v"
 echo "vldo_dip_mv = $&vldo_dip_mv"
 echo "vreg_restart_v = $&vreg_restart_v"
+echo "vreg_overshoot_mv = $&vreg_overshoot_mv"
 echo "vref_v = $&vref_v"
 .endc
 .end

@@ -40,6 +40,8 @@ let t_settle_us = t_settle * 1e6
 
 * rail peak and idle current
 meas tran vreg_peak_v max v(xdut.vreg)
+meas tran vreg_final avg v(xdut.vreg) from=490u to=500u
+let vreg_overshoot_mv = (vreg_peak_v - vreg_final) * 1000
 meas tran isupply avg i(vsupply) from=480u to=500u
 let idd_ua = -isupply * 1e6
 
@@ -57,6 +59,7 @@ let vldo_release_mv = vldo_release * 1000
 echo "vref_v = $&vref_v"
 echo "t_settle_us = $&t_settle_us"
 echo "vreg_peak_v = $&vreg_peak_v"
+echo "vreg_overshoot_mv = $&vreg_overshoot_mv"
 echo "idd_ua = $&idd_ua"
 echo "vreg_excess_mv = $&vreg_excess_mv"
 echo "vdd_release_v = $&vdd_release_v"

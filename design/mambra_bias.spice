@@ -37,20 +37,18 @@ XMS2   start    sense    vdd      vdd      sg13_hv_pmos  w=0.5u  l=40u   ng=1 as
 XMS3   start    sense    vss      vss      sg13_hv_nmos  w=1u    l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 *-------------------------------------------------------------------------------
-* Reference
+* Reference and soft start
 *-------------------------------------------------------------------------------
 
+* Soft start. From the release the branch current charges XCF as a ramp, which
+* ends in the plain RC of XR2 and XCF (1.8 us) once XQ1 conducts, so vref_ldo
+* arrives with no slow tail. The hold discharges XCF for every restart.
 XMR1   pr       vbp      vdd      vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XMR2   vx       vbpc     pr       vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XR2    vx       nq       vss               rppd          w=0.5u  l=680u  b=0  $ 350 kOhm, IR rise cancels the VBE slope
+XMR2   vref_ldo vbpc     pr       vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XR2    vref_ldo nq       vss               rppd          w=0.5u  l=680u  b=0  $ 354 kOhm, IR rise cancels the VBE slope
 XQ1    nq       nq       vss      vss      npn13G2       Nx=1 selft=0  $ self-heating off, as in the core
-XCX    vx       vss                        cap_cmim      w=10u   l=10u
-
-* filter and hold
-XRF    vx       vf       vss               rppd          w=0.5u  l=3080u b=0  $ 1.6 MOhm with XCF, corner near 20 kHz
-XMW1   vf       bias_ok  vref_ldo vss      sg13_hv_nmos  w=1u    l=10u   ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ soft dump of vf into the cap
-XCF    vref_ldo vss                        cap_cmim      w=57.7u l=57.7u  $ 5 pF
-XMW2   vref_ldo hold     vss      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XCF    vref_ldo vss                        cap_cmim      w=57.7u l=57.7u  $ 5 pF, 0.2 V/us
+XMW2   vref_ldo hold     vss      vss      sg13_hv_nmos  w=8u    l=1u    ng=1 as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u  $ branch's 1 uA at a few mV with hold at 1.8 V
 
 *-------------------------------------------------------------------------------
 * OTA bias
@@ -69,24 +67,45 @@ XMD1   pd       vbp      vdd      vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as
 XMD2   sense    vbpc     pd       vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XRD    sense    vss      vss               rppd          w=0.5u  l=3800u b=0  $ 2 MOhm, sense passes an NMOS threshold at half current
 
+* comparator reference, a second VBE + IR branch
+XMV1   pv       vbp      vdd      vdd      sg13_hv_pmos  w=4u    l=8u    ng=1 as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u   $ unit W/L at four times the area, for matching
+XMV2   vc       vbpc     pv       vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XRV    vc       nv       vss               rppd          w=0.5u  l=680u  b=0  $ 354 kOhm, as XR2
+XQV    nv       nv       vss      vss      npn13G2       Nx=1 selft=0
+XCV    vc       vss                        cap_cmim      w=10u   l=10u
+
 * supply divider
-XRT1   vdd      nt       vss               rppd          w=0.5u  l=200u  b=0
-XRT2   nt       vt       vss               rppd          w=0.5u  l=3600u b=0
-XRB    vt       vss      vss               rppd          w=0.5u  l=3370u b=0  $ release near 2.13 V against vx
+* Re-hold at vc/0.428 (2.33 V at tt) with XRT1 shorted, release at vc/0.409.
+* The upper resistors sit in an n-well on vdd, so their own capacitance at vt
+* goes to vdd, and XCB gives the lower leg the same time constant:
+* RT2 x 0.214 pF = RB x (0.160 + 0.128 pF). In hold, nt follows vdd on fast
+* edges, so a fast ramp releases near the re-hold level and never below it.
+XRT1   vdd      nt       vdd               rppd          w=0.5u  l=350u  b=0  $ 182 kOhm, hysteresis near 105 mV
+XRT2   nt       vt       vdd               rppd          w=0.5u  l=4510u b=0  $ 2.35 MOhm
+XRB    vt       vss      vss               rppd          w=0.5u  l=3370u b=0  $ 1.75 MOhm
+XCB    vt       vss                        cap_cmim      w=9.2u  l=9.2u   $ 128 fF
 XMH1   nt       hold     vdd      vdd      sg13_hv_pmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-XCT    vdd      vt                         cap_cmim      w=10u   l=10u  $ vt follows a fast ramp
 
 * supply comparator
 XMT1   tail     vbp      vdd      vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XMA1   d1       vt       tail     tail     sg13_hv_pmos  w=2u    l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XMA2   cmp      vx       tail     tail     sg13_hv_pmos  w=2u    l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XMA3   d1       d1       vss      vss      sg13_hv_nmos  w=1u    l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-XMA4   cmp      d1       vss      vss      sg13_hv_nmos  w=1u    l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMA1   d1       vt       tail     tail     sg13_hv_pmos  w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u   $ 2.2 mV offset (sigma)
+XMA2   cmp      vc       tail     tail     sg13_hv_pmos  w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
+XMA3   d1       d1       vss      vss      sg13_hv_nmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u   $ load offset near the pair's
+XMA4   cmp      d1       vss      vss      sg13_hv_nmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+
+* level restore, good high above the threshold
+XMK1   low      cmp      vss      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMK2   low      vbp      vdd      vdd      sg13_hv_pmos  w=1u    l=8u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ 0.25 uA
+XMK3   good     low      vss      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMK4   good     low      vdd      vdd      sg13_hv_pmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 * ready gate
+* XMG5 returns ready to vdd when the supply falls while the multiplier still
+* runs, which the weak pull-up on sense cannot do.
 XMG1   ready    sense    vdd      vdd      sg13_hv_pmos  w=0.5u  l=40u   ng=1 as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u   $ weak
+XMG5   ready    good     vdd      vdd      sg13_hv_pmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMG2   ready    sense    ng       vss      sg13_hv_nmos  w=1u    l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-XMG3   ng       cmp      ng2      vss      sg13_hv_nmos  w=1u    l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMG3   ng       good     ng2      vss      sg13_hv_nmos  w=1u    l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMG4   ng2      vbn      vss      vss      sg13_hv_nmos  w=1u    l=4u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ 0.5 uA into XCR, about 0.5 us
 
 * output chain

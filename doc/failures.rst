@@ -409,21 +409,23 @@ Fix
 3 Bias
 ======
 
-3.1 bias_ok does not return to hold on a supply dip (open)
-----------------------------------------------------------
+3.1 bias_ok did not return to hold on a supply dip
+--------------------------------------------------
 
 Symptom
-  A review of the detector change found, and the brownout bench confirmed,
-  that on a dip from the corner supply to 1.8 V over 100 us bias_ok stays
-  high at all three corners and vref_ldo stays near 1.0 V (1007 mV at tt), so
-  the pre-regulator restarts without its soft start. The rail peak on the
-  restart stays at 1.27 to 1.31 V, so no rail limit is broken by this dip.
+  On a dip from the corner supply to 1.8 V over 100 us, bias_ok stayed high
+  at all three corners and vref_ldo stayed near 1.0 V (1007 mV at tt). The
+  pre-regulator lost regulation in the dip (VREG 0.84 V, o1 1.63 V, pgate
+  0 V at tt), and on the supply's return the pass device was fully on, so
+  VREG peaked at 1.528 V (tt) against the 1.5 V start-up limit.
 
 Cause
-  The ready node has one pull-up, a weak PMOS with its gate on sense. While
+  The ready node had one pull-up, a weak PMOS with its gate on sense. While
   the multiplier runs, sense is high and that PMOS stays off, so the falling
-  comparator output can open the pull-down stack but nothing pulls ready back
-  up.
+  comparator output could open the pull-down stack but nothing pulled ready
+  back up. The comparator also took vx, which the reference filter loaded
+  after the release, and its divider had about 49 mV of hysteresis and a
+  capacitor in the ratio of its resistors, so its ratio moved on fast edges.
 
 Attempts
   1. The comparator output, which swings only to about 1.8 V, was restored by
@@ -440,15 +442,114 @@ Attempts
   3. Only the separate comparator reference and the new divider were kept.
      The oppoint bench at ff_hot again ended in the false state, and the psrr
      bench at ff_hot gave 0 dB.
+  4. With every operating point taken from a power-up transient, the detector
+     of attempt 1 was built again with the changes below, and the soft start
+     of section 4.3 with it. The failures met on the way follow.
 
-Status
-  The detector was returned to its first cut, and the fault is open in the
-  pending list. With the revised pre-regulator and core the restart after the
-  dip peaks at 1.525 V at tt (row vreg_peak_brownout), above the 1.5 V rail
-  limit, so this row is open too. The operating point of the plain benches is found from
-  scratch, and at ff_hot that search is upset by small changes in the bias
-  block. The next step is to start every DC analysis from a power-up state, as
-  the loop-gain runs already do, and then change the detector again.
+     - The supply at which the pre-regulator loses regulation was measured
+       first (dropout bench, 2 mV/us): 1.87 V at ss_cold, 1.94 V at tt and
+       2.18 V at ff_hot, while the old detector released at 2.24, 2.16 and
+       2.11 V. The first thresholds (re-hold at vc/0.434) left 2.55 V of
+       release at ss_cold on the 200 us ramp, and two of eight mismatch
+       samples at ss_cold did not release with the supply steady at 2.6 V.
+       The spread came from the comparator's NMOS loads (1/2 um, 5 mV
+       sigma each) and the 2/4 um mirror of the comparator reference, whose
+       1% current error moves vc by the IR share. The loads became 2/4 um
+       and the mirror 4/8 um. Lowered thresholds then left ff_hot's re-hold
+       only 22 mV above its loss of regulation, so the divider was set
+       between the two: re-hold at vc/0.428.
+     - vref_ldo kept 11.3 mV at the end of the slow dip at ff_hot (row
+       brownout_vldo, at most 10 mV): the 1/1 um hold switch carried the
+       reference branch's 1 uA with only 1.8 V on its gate at 125 C. It is
+       8/1 um.
+     - The divider's ratio was 0.475 above 1 MHz against 0.428 at DC (AC
+       run at tt), because the rppd's own capacitance at the tap was larger
+       than the hand estimate. XCB grew from 76 to 128 fF, and the ratio now
+       stays within 0.3% of its DC value up to 10 MHz.
+     - After the change the psrr bench printed 124 dB at 100 kHz (ff_hot).
+       Its operating point was no longer found by gmin stepping and came
+       from the power-up transient, and the AC analysis's own operating
+       point then started with every source at zero: a second op in the
+       same deck gave 0 V on every node, and so did a DC temperature sweep
+       after the op (the model bench failed on its block runs with zero
+       bias current). The previous bias block converged by gmin stepping.
+       Eleven variants (each half of the change alone, series resistors of
+       100 kOhm to 1.6 MOhm before vref_ldo, divider resistor bodies on
+       vss, the hysteresis switch removed, a smaller hold switch, nodesets)
+       each still needed the transient, with no pattern, as in section 1.7.
+       The cause is in ngspice: the transient ramps its source factor as a
+       raised cosine of time over the ramp time, and leaves it at that
+       value for the end time, which is 0 for 200 us over a 10 us ramp. The
+       transient now ends at 210 us, an odd multiple, and a second op in
+       the same deck gives the running state again (VREF 0.69907 V at tt,
+       equal to the first).
+
+Fix
+  The detector compares a divided supply against a reference of its own and
+  returns ready to hold whenever the supply falls below its re-hold level,
+  whether or not the multiplier still runs. Its parts are listed in the next
+  table.
+
+  ==============  ============================================================
+  Part            Function
+  ==============  ============================================================
+  XMV1, XMV2      a copy of the multiplier current into XRV and XQV, the
+                  comparator reference vc (VBE + IR, as vref_ldo)
+  XRT1, XRT2,     supply divider, re-hold at vc/0.428 and release at vc/0.409;
+  XRB, XCB        XRT1 is shorted by XMH1 while running
+  XMH1            hysteresis switch, driven by hold
+  XMT1, XMA1-4    PMOS-input comparator, vt against vc
+  XMK1-4          level restore of the comparator output to good, rail to rail
+  XMG5            active pull-up of ready while good is low
+  XMG3            pull-down stack now gated by good
+  XMW2            discharges vref_ldo in hold, 8/1 um
+  ==============  ============================================================
+
+  The divider's upper resistors sit in an n-well on vdd, so their own
+  capacitance at vt goes to vdd, and XCB gives the lower leg the same time
+  constant. In hold the tap of XRT1 follows vdd on fast edges, so a fast
+  ramp releases near the re-hold level and never below it. On re-hold the
+  pre-regulator's pre-bias is applied and XMW2 discharges vref_ldo, so every
+  restart is a soft start. No clamp is placed on the pass gate.
+
+  The supply levels of the final circuit are given in the next table. They
+  come from the dropout bench (make dropout): the supply falls from 2.7 V at
+  2 mV/us and returns at 5 mV/us, and a second bias block on a steady supply
+  keeps the pre-regulator released, so that its own loss of regulation is
+  seen while the detector under test sees the dip.
+
+  ================================  =====  =======  ======
+  Supply (V)                        tt     ss_cold  ff_hot
+  ================================  =====  =======  ======
+  VREG 1% low                       1.941  1.870    2.184
+  o1 within 0.3 V of vdd            1.794  none     2.055
+  re-hold                           2.323  2.404    2.265
+  release                           2.431  2.517    2.367
+  release, 200 us power-up ramp     2.444  2.530    2.379
+  ================================  =====  =======  ======
+
+  Re-hold lies 81 mV above the loss of regulation at ff_hot, the binding
+  corner, and release stays below 2.6 V at ss_cold, where the 1 ms ramp
+  releases at 2.513 V (make ramp-1ms). The dip rows give the next figures.
+
+  ==================================  ======  =====  =======  ======
+  Row (bench)                         Limit   tt     ss_cold  ff_hot
+  ==================================  ======  =====  =======  ======
+  brownout_hold (brownout), V         0.1     0.000  0.000    0.000
+  brownout_vldo (brownout), mV        10      0.68   0.43     1.31
+  restart_brownout (brownout), mV     50      0.52   0.00     0.64
+  restart_2v2 (dip_2v2), mV           50      0.39   0.00     0.55
+  restart_2v4 (dip_2v4), mV           50      0.41   0.13     3.37
+  restart_2us (dip_2us), mV           50      0.00   0.00     0.00
+  hold_2us (dip_2us), V               0.1     0.000  0.000    0.000
+  overshoot_slow (startup_slow), mV   50      0.57   0.00     0.64
+  no_rehold (hold_26), V, 8 samples   2.5     2.600  2.600    2.600
+  ==================================  ======  =====  =======  ======
+
+  The dip to 2.4 V re-holds only at ss_cold. With the pull-up on ready left
+  out (fault ready_pullup) bias_ok stays at 1.8 V through the 2 us dip at
+  every corner and the restart peaks 64 mV above its final value at
+  ff_hot.
 
 4 Pre-regulator
 ===============
@@ -522,6 +623,79 @@ Fix
   50.8 and 51.5 dB (ff_hot) at 2.7 and 3.6 V, near 250 to 280 kHz. With 20 uA
   more load on VREG and the post-filter resistor doubled (scratch decks) the
   band holds 54.4 dB at ff_hot and the phase margin is 82 degrees.
+
+4.3 Soft start with a slow tail
+-------------------------------
+
+Symptom
+  VREF settled within 1% in 85.3 us at ss_cold, 15 us inside the limit.
+  vref_ldo approached its final value as a slow exponential (0.90 V at 60 us,
+  1.01 V at 100 us, 1.045 V at the end, ss_cold), and VREF followed VREG's
+  tail (section 2.7).
+
+Cause
+  The power-up waveforms at ss_cold showed a time constant of about 28 us in
+  the last 10% of vref_ldo, against about 10 us for the bias block's filter
+  alone. The reference reached the input pair through a ladder: vx, whose
+  source resistance is R2 and the npn (about 0.4 MOhm), the bias block's 1.76
+  MOhm and 5.5 pF filter, then the pre-regulator's own 1.1 MOhm and 5.5 pF
+  filter. Its Elmore delay is about 30 us. vx itself sat 55 mV below its final
+  value at 40 us while it charged the filter, which also moved the old
+  comparator's threshold (F9).
+
+Fix
+  The filter resistor and the dump switch in series with it are removed,
+  and XCF (5 pF) sits on the reference node itself. At the release the
+  branch current (1 uA) charges XCF as a ramp of about 0.2 V/us, which ends
+  in the plain RC of R2 and XCF (1.8 us) once the npn conducts. The
+  pre-regulator's input filter, whose only task was to keep the dump
+  switch's coupling of bias_ok out of the loop, is removed with that switch.
+  VREG now reaches 1% of its final value about 30 us after the release at
+  ss_cold. The steps were run on the 10 us ramp at ss_cold:
+
+  - XCF of 10 pF, with the pre-regulator's filter kept: VREF was still
+    11 mV below its final value at 70 us (waveform).
+  - XCF of 10 pF, filter removed: settled in 64.0 us.
+  - XCF of 5 pF, filter removed: settled in 59.1 us.
+
+  The settling times of the final circuit are given in the next table, in
+  us from the start of the ramp (extracted core, bias block and
+  pre-regulator as schematics).
+
+  ==========  =====  =======  ======  =====
+  Ramp        tt     ss_cold  ff_hot  Limit
+  ==========  =====  =======  ======  =====
+  1 us        42.7   51.5     35.8    101
+  10 us       48.5   59.1     40.7    70
+  200 us      188.8  236.2    166.4   300
+  1 ms        -      979.6    -       -
+  ==========  =====  =======  ======  =====
+
+  The rail peak stays within 0.7 mV of its final value on every ramp, and
+  VREG's excess over its command is at most 10.4 mV (1 us ramp, ff_hot),
+  because the hold switch's charge pulls vref_ldo about 4 mV below ground
+  at the release. The supply current at tt is 54.6 uA (53.5 uA before).
+
+  The filters also attenuated supply ripple on the reference, and the
+  supply rejection lost 5 to 6 dB near 100 kHz. The figures before the
+  change (the results table of the last full run) and after it are given in
+  the next table, psrr_100k at 2.7 V and the band minimum over 2.7 and
+  3.6 V.
+
+  ==========================  ===========  ===========  ===========
+  Figure (dB)                 tt           ss_cold      ff_hot
+  ==========================  ===========  ===========  ===========
+  psrr_100k, before           59.9         60.2         58.0
+  psrr_100k, after            54.7         54.0         54.0
+  psrr_band minimum, before   57.4         57.7         55.0
+  psrr_band minimum, after    52.4         52.6         50.7
+  ==========================  ===========  ===========  ===========
+
+  The binding rows (45 and 50 dB) hold, and the 55 dB stretch row is missed.
+  vref_ldo carries -40 dB of supply ripple at 100 kHz (ff_hot, 3.6 V)
+  without the dump switch too. A second 5 pF on vref_ldo gave 1.6 dB more at
+  100 kHz (ff_hot, 3.6 V) and 2.1 dB more at 178 kHz, for 64.1 us of
+  settling at ss_cold, and was not kept.
 
 5 Model
 =======

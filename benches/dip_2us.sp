@@ -1,0 +1,50 @@
+Mambra hold and restart peak after a 2 us supply dip to 1.8 V at code 16
+*-------------------------------------------------------------------------------
+* dip_2us.sp  hold and restart after a short dip
+*-------------------------------------------------------------------------------
+.include design/mambra.spice
+
+* supply and load
+* Up in 10 us, then down to 1.8 V in 0.5 us, 1 us low, and back in 0.5 us.
+vsupply supply 0 pwl(0 0 10u {vdd} 100u {vdd} 100.5u 1.8 101.5u 1.8 102u {vdd})
+rsupply supply vdd 0.5
+cload   vref   0   2p
+
+* trim pins at code 16
+vtrim0 pin0 0 0
+vtrim1 pin1 0 0
+vtrim2 pin2 0 0
+vtrim3 pin3 0 0
+vtrim4 pin4 0 pwl(0 0 1u 0 1.001u {vdig})
+rtrim0 pin0 trim0 1k
+rtrim1 pin1 trim1 1k
+rtrim2 pin2 trim2 1k
+rtrim3 pin3 trim3 1k
+rtrim4 pin4 trim4 1k
+
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref mambra
+
+.option method=gear reltol=1e-4
+.save v(vref) v(xdut.vreg) v(xdut.bias_ok) v(xdut.vref_ldo)
+
+.control
+tran 50n 200u 0 20n
+
+* hold during the dip: bias_ok low and vref_ldo discharged
+meas tran bias_ok_dip_v min v(xdut.bias_ok) from=101u to=102u
+meas tran vldo_dip min v(xdut.vref_ldo) from=101u to=103u
+let vldo_dip_mv = vldo_dip * 1000
+
+* restart peak against the final rail
+meas tran vreg_restart_v max v(xdut.vreg) from=102u to=200u
+meas tran vreg_final avg v(xdut.vreg) from=190u to=200u
+let vreg_overshoot_mv = (vreg_restart_v - vreg_final) * 1000
+meas tran vref_v avg v(vref) from=190u to=200u
+
+echo "bias_ok_dip_v = $&bias_ok_dip_v"
+echo "vldo_dip_mv = $&vldo_dip_mv"
+echo "vreg_restart_v = $&vreg_restart_v"
+echo "vreg_overshoot_mv = $&vreg_overshoot_mv"
+echo "vref_v = $&vref_v"
+.endc
+.end
