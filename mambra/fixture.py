@@ -33,7 +33,7 @@ def code_seeds(state, code, slope, vdig):
 
     The pins, their buffers, the DAC steering nodes and the bank gates are set
     to the new codes. Seeded with the old levels, the operating point misses
-    and falls back to the configuration's 200 us optran, which takes about
+    and falls back to the configuration's 210 us optran, which takes about
     100 s and settles some 50 uV from the true operating point.
     """
     seeds = dict(state)

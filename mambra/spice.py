@@ -9,7 +9,9 @@ from pathlib import Path
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # Operating points that gmin stepping misses come from a power-up transient, so a
 # self-biased loop cannot stop in its zero-current state.
-POWER_UP_OP = "optran 1 1 1 20n 200u 10u"
+# It ends at 210 us, an odd multiple of the 10 us ramp: at 200 us ngspice left its
+# source factor at zero for the next operating point of the deck.
+POWER_UP_OP = "optran 1 1 1 20n 210u 10u"
 RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
 FAILURE = re.compile(r"(^|\s)(error|fatal)\b|doAnalyses|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
