@@ -31,10 +31,16 @@ XMB4  ncn      ncn      vss   vss   sg13_hv_nmos w=1u   l=24u  ng=1 as=0.34p  ad
 * tail
 XM0   tail     vbp      vdd   vdd   sg13_hv_pmos w=4u   l=4u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ 2 uA, slew rate into CC
 
+* reference filter
+* vref_ldo carries the supply ripple that the reference branch's current source lets
+* through. This pole, near 64 kHz, keeps it from the loop's input.
+XRFL  vref_ldo vrf      vss         rppd         w=0.5u l=1923u b=0                                         $ 1.0M
+XCFL  vrf      vss                  cap_cmim     w=40.8u l=40.8u                                            $ 2.5 pF
+
 * input pair
 XRS1  tail     s1       vss         rppd         w=0.5u l=610u b=0                                          $ 310k, gm near 2.9 uS
 XRS2  tail     s2       vss         rppd         w=0.5u l=610u b=0
-XM1   f1       vref_ldo s1    s1    sg13_hv_pmos w=40u  l=4u   ng=1 as=13.6p  ad=13.6p  ps=80.68u pd=80.68u $ 160 um2, offset
+XM1   f1       vrf      s1    s1    sg13_hv_pmos w=40u  l=4u   ng=1 as=13.6p  ad=13.6p  ps=80.68u pd=80.68u $ 160 um2, offset
 XM2   f2       fb       s2    s2    sg13_hv_pmos w=40u  l=4u   ng=1 as=13.6p  ad=13.6p  ps=80.68u pd=80.68u
 
 * fold sinks
@@ -132,6 +138,7 @@ XCW2  o1       vss                  cparasitic   c=10f
 XCW3  pgate    vss                  cparasitic   c=10f
 XCW4  vreg     vss                  cparasitic   c=20f
 XCW5  tail     vss                  cparasitic   c=5f
+XCW9  vrf      vss                  cparasitic   c=5f
 XCW6  r9       vss                  cparasitic   c=5f
 XCW7  rp       vss                  cparasitic   c=5f
 XCW8  hold     vss                  cparasitic   c=5f
