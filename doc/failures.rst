@@ -835,6 +835,40 @@ Fix
   100 kHz (ff_hot, 3.6 V) and 2.1 dB more at 178 kHz, for 64.1 us of
   settling at ss_cold, and was not kept.
 
+4.4 Supply rejection lost with the reference filters
+----------------------------------------------------
+
+Symptom
+  With both reference filters removed for the soft start of section 4.3,
+  psrr_100k fell to 54.0 to 54.7 dB and the band minimum to 50.7 dB at
+  ff_hot, 0.7 dB from its 50 dB row, and the 55 dB stretch row was missed.
+
+Cause
+  vref_ldo carries the supply ripple that the reference branch's cascoded
+  current source lets through (-40 dB at 100 kHz, ff_hot, 3.6 V), and with
+  no filter it reached the amplifier's input directly. The slow tail of
+  section 4.3 came from the series ladder of two filters behind the npn's
+  source resistance, not from the pre-regulator's filter alone.
+
+Fix
+  The pre-regulator's input filter is put back at half its capacitance:
+  XRFL of 1 MOhm and XCFL of 2.5 pF, a pole near 64 kHz on the input pair's
+  gate, outside the loop. The figures on the 10 us ramp and at 2.7 V
+  (whole circuit, core extracted with the tail change of section 2.12) are
+  given in the next table.
+
+  =========================  =====  =======  ======
+  Figure                     tt     ss_cold  ff_hot
+  =========================  =====  =======  ======
+  psrr_100k (dB)             61.9   60.2     60.9
+  psrr_band minimum (dB)     61.4   59.8     60.1
+  settle (us)                54.0   66.0     44.4
+  vreg_excess (mV)           6.0    5.2      6.5
+  =========================  =====  =======  ======
+
+  With the full 5 pF the band minimum was 61.5 dB at ss_cold, but VREF
+  settled in 71.7 us there, over the 70 us of its own row.
+
 5 Model
 =======
 
