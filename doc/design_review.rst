@@ -140,8 +140,8 @@ the hold of vref_ldo) was reviewed again by reading and hand calculation,
 with only the specification and the changed plan. The findings are listed in
 the next table. F8 was then simulated and held. The fixes that were tried
 are described in the design failures, section 3.1. Each of them upset the
-operating point of the plain benches at ff_hot, so the detector is still the
-first cut and the three findings are open.
+operating point of the plain benches at ff_hot. The fourth attempt closed
+all three (section 12).
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +513,104 @@ in the next table.
      - 0.0002, 0.0001 and 0.0006 mV per uA at tt, ss_cold and ff_hot on the
        extracted core (1.91, 1.52 and 2.63 before)
 
-12 Review of the core changes
+12 Review of the revision after the extracted core
+=================================================
+
+The plan's revision after the extracted core (supply dip, bias-current
+sensitivity, soft start, hot trim of the PWL slope) was worked by hand by
+one reviewer before design work, and gave F24 to F28. The detector of F8 to
+F10 was built in its fourth attempt with the same revision. The table below
+keeps each finding with the fix and the rows that cover it. The figures are
+from ``signoff run signoff/mambra.toml`` on this revision, with the core
+extracted and the bias block and the pre-regulator as schematics, at tt,
+ss_cold and ff_hot, and from the dropout record (``make dropout``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - F8
+     - A slow supply dip to 1.8 V: nothing pulls ready up while the
+       multiplier runs, so bias_ok stays released and the restart peaks at
+       1.528 V (tt).
+     - high
+     - Active pull-up XMG5 on ready, driven by the comparator through a
+       rail-to-rail level restore; on re-hold vref_ldo is discharged and the
+       pre-bias is applied.
+     - rows brownout_hold, brownout_vldo, hold_2us, restart_brownout;
+       planted fault ready_pullup
+     - bias_ok 0 V in every dip; restart within 0.6 mV of final
+   * - F9
+     - The comparator shares vx with the reference filter, whose charging
+       current sags the re-hold threshold after the release.
+     - medium
+     - A second VBE + IR branch (XMV1, XMV2, XRV, XQV) is the comparator's
+       own reference vc; the reference filter is gone.
+     - row no_rehold (8 samples a corner); dropout record
+     - bias_ok stays high at 2.6 V on every sample
+   * - F10
+     - About 49 mV of hysteresis and a divider capacitor without a partner
+       to ground.
+     - low
+     - About 105 mV of hysteresis switched by hold, and equal time constants
+       in both legs (see F28).
+     - rows hold_2us, restart_2us, settle_1us
+     - hysteresis 102 to 113 mV
+   * - F24
+     - A pass-gate clamp from a replica at two to three times the load draws
+       73 to 110 uA, against the 90 uA row.
+     - high
+     - No clamp. Hold covers the loss of regulation instead.
+     - rows idd, idd_budget
+     - see the results table
+   * - F25
+     - The restart overshoot forms as the supply returns through 1.9 to
+       2.1 V with the loop wound up (o1 near VDD, pgate at 0 V); no clamp
+       can act there.
+     - high
+     - Re-hold above the measured loss of regulation at every corner: the
+       pre-regulator is 1% low at 1.941, 1.870 and 2.184 V, and re-hold
+       lies at 2.323, 2.404 and 2.265 V (tt, ss_cold, ff_hot), 81 mV above
+       it at ff_hot.
+     - rows restart_brownout, restart_2v2, restart_2v4, restart_2us
+     - restart within 3.4 mV of final on every dip
+   * - F26
+     - A slow ramp that completes the soft start below the first stage's
+       headroom winds the loop up.
+     - high
+     - Release above the loss of regulation and below 2.6 V: 2.431, 2.517
+       and 2.367 V, and 2.513 V on the 1 ms ramp at ss_cold.
+     - row overshoot_slow; 1 ms ramp record (make ramp-1ms)
+     - see the results table; 1 ms ramp peak 0.1 mV above final
+   * - F27
+     - A second temperature sweep at the chosen slope code on every sample
+       costs about 10 minutes of CI.
+     - medium
+     - VREF(T, k) is built from the default-code sweep and its PWL voltage
+       on R4, the chosen code is confirmed by one seeded operating point at
+       125 C, and a full sweep checks the construction on the nominal run
+       and on every sample above 15 ppm/C after the first trim.
+     - rows slope_construction, slope_construction_samples; full re-sweeps
+       by make slope-sweeps (record)
+     - construction within 0.05 mV at every corner
+   * - F28
+     - The divider's capacitors in the ratio of its resistors, and the
+       rppd's own substrate capacitance as large as the divider's, move
+       release and re-hold 11% on fast edges.
+     - medium
+     - The upper resistors sit in an n-well on vdd, and XCB (128 fF) gives
+       the lower leg the same time constant; an AC run at tt keeps the
+       ratio within 0.3% of its DC value up to 10 MHz.
+     - rows hold_2us, restart_2us, settle_1us
+     - see the results table
+
+13 Review of the core changes
 ============================
 
 The tail bias of M1 and the slope bank were reviewed by reading and hand
