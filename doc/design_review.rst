@@ -551,7 +551,7 @@ ss_cold and ff_hot, and from the dropout record (``make dropout``).
        current sags the re-hold threshold after the release.
      - medium
      - A second VBE + IR branch (XMV1, XMV2, XRV, XQV) is the comparator's
-       own reference vc; the reference filter is gone.
+       own reference vc, and the bias block's filter on vx is gone.
      - row no_rehold (8 samples a corner); dropout record
      - bias_ok stays high at 2.6 V on every sample
    * - F10
