@@ -157,6 +157,30 @@ With the soft start in place the power-up benches printed vreg_excess_mv of
 measured, taking the small value for a figure without its prefix. The three
 power-up benches now list the figure as printed as it is.
 
+1.11 Loop benches at ff_hot ran for tens of minutes
+---------------------------------------------------
+
+Symptom
+  In the first whole run of this revision the loop benches at ff_hot did not
+  finish: ldo_loop ran 25 minutes on its first injection, and core_loop took
+  18 minutes for its twelve injections.
+
+Cause
+  At ff_hot Newton misses from the full seed of a power-up state, as it did
+  before (section 1.7), so each injection fell through dynamic gmin, true
+  gmin and source stepping and then the power-up transient of the
+  configuration's init. The seeded decks use Sparse, because KLU refuses a
+  nodeset on a node that joins rppd resistors only, and with the extracted
+  core and the slope bank each of those steps became slow: a seeded op took
+  50 s with the stepping skipped, against 27 s for the same transient under
+  KLU with no seeds (VREF 0.695849 V both ways).
+
+Fix
+  The seeded decks skip gmin and source stepping (gminsteps=0, srcsteps=0),
+  so a missed Newton goes straight to the power-up transient. The loop
+  benches take no seeds and solve with KLU, so every injection's operating
+  point is the power-up transient, at every corner.
+
 2 Core
 ======
 
@@ -543,6 +567,34 @@ Fix
   10 us ramp of this revision's soft start, because the core draws up to
   93 uA while it starts at a VREG of 0.6 to 0.8 V, the pass device falls
   behind, and VREG then overtakes its command by 84 mV at 44 us (ff_hot).
+
+2.13 Untrimmed spread past its window after new core devices (open)
+-------------------------------------------------------------------
+
+Symptom
+  With the tail bias copies, Ms4 and the slope bank in the drawn core, the
+  own row vref_untrimmed_range (mean plus and minus 3 sigma of VREF at code
+  16 within 0.670 to 0.730 V, 30 samples) gave 0.6741 to 0.7307 V at ss_cold
+  and 0.6683 to 0.7247 V at ff_hot, against 0.6775 to 0.7264 and 0.6722 to
+  0.7209 V in the run before (trim bench, extracted core).
+
+Cause
+  The kit draws each device's mismatch in instance order, and the new
+  devices of the extracted core change that order. The per-sample readings
+  of the two runs at ss_cold are uncorrelated (sample 2 moved from 688.7 to
+  723.7 mV, sample 4 from 719.4 to 698.3 mV), and the sigma moved from 8.2
+  to 9.4 mV, inside the 6.3 to 9.1 mV seen before from reordering alone
+  (section 2.8). The spread is held by Q1, a single npn13G2 instance whose
+  area is drawn with 10% sigma: about 2.6 mV of VBE, which reaches VREF
+  through both the PTAT and the CTAT share, some 7 mV of the sigma. With the
+  corner means at +2.4 mV (ss_cold) and -3.5 mV (ff_hot) the row has no
+  margin for a sigma estimate from 30 samples.
+
+Status
+  Open in the pending list, first attempt. The trim still covers every
+  sample (vref_trim met at every corner). A real fix lowers Q1's share, for
+  example by a larger current-density ratio in the pair, which moves the
+  trim unit, alpha and R4 with it; it was not tried in this revision.
 
 3 Bias
 ======

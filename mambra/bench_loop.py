@@ -4,7 +4,7 @@
 import argparse
 
 from . import bench, loopgain, netlist, spice, trim
-from .fixture import dut, power_up_state, seed_lines
+from .fixture import dut
 
 SWEEP = "ac dec 20 1 1g"
 
@@ -25,7 +25,7 @@ def cut_cells(cells, loop):
     return netlist.cut_terminal(cells, cell, cut[1], cut[2], cut[3])
 
 
-def injection_run(setup, loop, code, voltage, state):
+def injection_run(setup, loop, code, voltage):
     _, path, _, drive, load = LOOPS[loop]
     probe = f"i(v.{path}.vloop_probe)"
     parameters = f".param loop_vac={1 if voltage else 0} loop_iac={0 if voltage else 1}"
@@ -62,11 +62,12 @@ def injection_run(setup, loop, code, voltage, state):
         "end",
         ".endc",
     ]
-    # Every node is seeded from the power-up run at the same corner and code: from
-    # scratch, or with a few nodes set, the operating point at ff_hot fails (design
-    # failures, 1.7).
-    seeds = seed_lines(state)
-    body = dut(setup["vdd"], code, setup["vdig"]) + "\n".join(seeds + lines)
+    # The operating point comes straight from the power-up transient of the
+    # configuration's init, with gmin and source stepping skipped. At ff_hot Newton
+    # misses even from a full seed of a power-up state (design failures, 1.7 and
+    # 1.11), and the seeded decks' Sparse solver made that transient about twice
+    # as slow as KLU.
+    body = dut(setup["vdd"], code, setup["vdig"]) + "\n".join([".option gminsteps=0 srcsteps=0"] + lines)
     cells = cut_cells(setup["cells"], loop)
     kind = "voltage" if voltage else "current"
     text = bench.deck(f"Mambra {loop} loop gain, {kind} injection", setup["header"], cells, body)
@@ -77,9 +78,9 @@ def injection_run(setup, loop, code, voltage, state):
     return results
 
 
-def loop_gain(setup, loop, code, state):
-    by_voltage = injection_run(setup, loop, code, True, state)
-    by_current = injection_run(setup, loop, code, False, state)
+def loop_gain(setup, loop, code):
+    by_voltage = injection_run(setup, loop, code, True)
+    by_current = injection_run(setup, loop, code, False)
     count = sum(1 for name in by_voltage if name.startswith("f_"))
     frequencies, gains = [], []
     for index in range(count):
@@ -99,18 +100,16 @@ def main():
     setup = bench.corner()
     figures = {}
     if arguments.block == "ldo":
-        state = power_up_state(setup, trim.CODE_NOMINAL)
-        ugf, pm, gm = loop_gain(setup, "ldo", trim.CODE_NOMINAL, state)
+        ugf, pm, gm = loop_gain(setup, "ldo", trim.CODE_NOMINAL)
         figures = {"pm_deg": pm, "ugf_khz": ugf / 1e3}
         if gm is not None:
             figures["gm_db"] = gm
     else:
         codes = (trim.CODE_MIN, trim.CODE_NOMINAL, trim.CODE_MAX)
-        states = {code: power_up_state(setup, code) for code in codes}
         for loop in ("a1", "a2"):
             worst = None
             for code in codes:
-                ugf, pm, gm = loop_gain(setup, loop, code, states[code])
+                ugf, pm, gm = loop_gain(setup, loop, code)
                 figures[f"{loop}_pm_code{code}_deg"] = pm
                 figures[f"{loop}_ugf_code{code}_khz"] = ugf / 1e3
                 worst = pm if worst is None else min(worst, pm)

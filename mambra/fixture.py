@@ -23,8 +23,13 @@ def seed_lines(voltages):
     long transients, aborts on a nodeset of a node that joins two rppd resistors
     and nothing else (the pre-regulator's divider tap nd2), whose diagonal it has
     no element for. An op and an AC sweep take seconds with either solver.
+
+    Where Newton misses from the seeds (the cut loops at ff_hot), gmin and source
+    stepping are skipped: with Sparse and the extracted core they ran for more
+    than 25 minutes, and the power-up transient that follows them settles in
+    about 20 s.
     """
-    return [".option sparse"] + [f".nodeset {name}={value:.9g}" for name, value in voltages.items()
+    return [".option sparse gminsteps=0 srcsteps=0"] + [f".nodeset {name}={value:.9g}" for name, value in voltages.items()
                                  if name.startswith("v(") and "#" not in name]
 
 
