@@ -51,6 +51,11 @@ alter rplain = unit_ohm
 * ngspice has no noise analysis under KLU, which the operating point used
 option sparse
 
+* Each noise analysis solves its operating point again, and Newton misses it.
+* Skipping gmin and source stepping sends it straight to the power-up transient;
+* under Sparse the stepping alone took minutes for each analysis.
+option gminsteps=0 srcsteps=0
+
 * integrated noise, 0.1 to 10 Hz and 10 Hz to 100 kHz
 noise v(vref) vsupply dec 20 0.1 10
 let noise_lf_uv = onoise_total * 1e6

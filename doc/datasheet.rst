@@ -125,9 +125,24 @@ every corner. The sources of the output noise are not broken down here,
 because ngspice's per-device noise summary gave implausible values for the
 kit's Verilog-A devices (every rppd unit alike, wherever it sits).
 
-The supply rejection of a slow dip to 1.8 V is not specified: the bias-ready
-detector does not return to hold, and the restart peaks VREG at 1.528 V at
-tt (open in the pending list).
+On a supply dip the bias-ready detector returns to hold below its re-hold
+level, discharges vref_ldo and pre-biases the pre-regulator, so the restart
+is a soft start. The levels are given in the next table (dropout record,
+``make dropout``: supply falling at 2 mV/us from 2.7 V and returning at
+5 mV/us). Re-hold lies above the supply at which the pre-regulator stops
+regulating at every corner, and release below 2.6 V.
+
+================================  =====  =======  ======  ====
+Supply level                      tt     ss_cold  ff_hot  Unit
+================================  =====  =======  ======  ====
+VREG 1% low (loss of regulation)  1.941  1.870    2.184   V
+re-hold                           2.323  2.404    2.265   V
+release                           2.431  2.517    2.367   V
+================================  =====  =======  ======  ====
+
+On slow dips to 1.8, 2.2 and 2.4 V and on a 2 us dip to 1.8 V the restart
+peak of VREG stays within 3.4 mV of its final value at every corner
+(sign-off, brownout, dip_2v2, dip_2v4 and dip_2us).
 
 5 Trim procedure
 ================
@@ -195,8 +210,9 @@ pins give slope code 2, the PWL correction of the untrimmed design.
 
 Supply ripple is rejected by at least 54.9 dB from 100 kHz to 10 MHz, where
 switching regulators put their ripple. The rejection near 100 to 300 kHz is
-set by the pre-regulator's loop and by ripple reaching the core through the
-OTA bias current (design review, M1).
+set by the pre-regulator's loop. The OTA tails follow the core's own
+currents, so ripple on the bias current no longer reaches VREF (design
+review, M1).
 
 7 Curves
 ========

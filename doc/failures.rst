@@ -568,33 +568,48 @@ Fix
   93 uA while it starts at a VREG of 0.6 to 0.8 V, the pass device falls
   behind, and VREG then overtakes its command by 84 mV at 44 us (ff_hot).
 
-2.13 Untrimmed spread past its window after new core devices (open)
--------------------------------------------------------------------
+2.13 Mismatch rows moved with the order of the draws (open)
+----------------------------------------------------------
 
 Symptom
-  With the tail bias copies, Ms4 and the slope bank in the drawn core, the
-  own row vref_untrimmed_range (mean plus and minus 3 sigma of VREF at code
-  16 within 0.670 to 0.730 V, 30 samples) gave 0.6741 to 0.7307 V at ss_cold
-  and 0.6683 to 0.7247 V at ff_hot, against 0.6775 to 0.7264 and 0.6722 to
-  0.7209 V in the run before (trim bench, extracted core).
+  The rows judged on the 30 mismatch samples changed between runs of this
+  revision, while the nominal figures stayed. With the new core devices in
+  the drawn core, vref_untrimmed_range (mean plus and minus 3 sigma of VREF
+  at code 16 within 0.670 to 0.730 V) gave 0.6741 to 0.7307 V at ss_cold and
+  0.6683 to 0.7247 V at ff_hot, against 0.6775 to 0.7264 and 0.6722 to
+  0.7209 V before. With the new bias block added as well it gave 0.6762 to
+  0.7263 V, met again, but after the 27 C trim the worst samples reached
+  34.9, 36.5 and 35.0 ppm/C at tt, ss_cold and ff_hot (row tc_samples,
+  35 ppm/C; 34.0 ppm/C was the worst before), and the hot trim left one
+  sample at ss_cold 0.78 ppm/C and one at ff_hot 0.12 ppm/C worse than the
+  27 C trim alone (row tc_drop).
 
 Cause
-  The kit draws each device's mismatch in instance order, and the new
-  devices of the extracted core change that order. The per-sample readings
-  of the two runs at ss_cold are uncorrelated (sample 2 moved from 688.7 to
-  723.7 mV, sample 4 from 719.4 to 698.3 mV), and the sigma moved from 8.2
-  to 9.4 mV, inside the 6.3 to 9.1 mV seen before from reordering alone
-  (section 2.8). The spread is held by Q1, a single npn13G2 instance whose
-  area is drawn with 10% sigma: about 2.6 mV of VBE, which reaches VREF
-  through both the PTAT and the CTAT share, some 7 mV of the sigma. With the
-  corner means at +2.4 mV (ss_cold) and -3.5 mV (ff_hot) the row has no
-  margin for a sigma estimate from 30 samples.
+  The kit draws each device's mismatch in instance order, and every device
+  added to the netlist changes which draw each device gets. The per-sample
+  readings of the runs before and after the core change are uncorrelated at
+  ss_cold (sample 2 moved from 688.7 to 723.7 mV at code 16, sample 4 from
+  719.4 to 698.3 mV), and the sigma of VREF at code 16 moved from 8.2 to
+  9.4 mV and back, inside the 6.3 to 9.1 mV seen from reordering alone
+  (section 2.8). Each run of 30 samples is another draw of the same
+  population. The untrimmed spread is held by Q1, a single npn13G2 instance
+  whose area is drawn with 10% sigma (about 2.6 mV of VBE, some 7 mV of the
+  sigma of VREF through both the PTAT and the CTAT share). The tilt left
+  after the 27 C trim has its tail above 35 ppm/C, as the model's trim yield
+  of 0.4 to 1.4% of parts says, so 30 samples include such a part in a fair
+  share of draws. The slope procedure takes a code only when its predicted
+  box is at least 80 uV smaller than that of code 2; on sample 30 the
+  prediction missed by more than that.
 
 Status
-  Open in the pending list, first attempt. The trim still covers every
-  sample (vref_trim met at every corner). A real fix lowers Q1's share, for
-  example by a larger current-density ratio in the pair, which moves the
-  trim unit, alpha and R4 with it; it was not tried in this revision.
+  tc_samples and tc_drop are open in the pending list, first attempt. After
+  both trims every sample meets 30 ppm/C (29.6 ppm/C at worst, row
+  tc_both_samples). A
+  real fix of the untrimmed spread and of the tilt tail lowers Q1's share,
+  for example by a larger current-density ratio in the pair, which moves the
+  trim unit, alpha and R4 with it; it was not tried in this revision. The
+  slope procedure's margin was not retuned on these samples, because the
+  margin would then be fitted to the run that judges it.
 
 3 Bias
 ======

@@ -90,10 +90,10 @@ LU.b, wide-metal spacing    no violations
 Planted faults              an OTA input drawn with its gate on the wrong net,
                             caught by LVS; npn rows without tie strips, caught
                             by the rule script only
-VREF of the core alone      0.6973 V (tt), 0.7007 V (ss_cold), 0.6922 V
+VREF of the core alone      0.6989 V (tt), 0.7016 V (ss_cold), 0.6953 V
                             (ff_hot), limits 0.680 to 0.720 V
-Size                        421.4 um by 571.6 um
-Wiring capacitance          12.5 pF over all nets, extracted by Magic
+Size                        429.8 um by 620.6 um
+Wiring capacitance          15.0 pF over all nets, extracted by Magic
 ==========================  ===================================================
 
 The schematic of the core carries no wire loads, because LVS refuses the

@@ -79,7 +79,8 @@ def read_table(path):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise ResultsError(f"{path}: unparsed line {line!r}")
-        verdicts.setdefault(cells[0], (cells[1], cells[7]))
+        # rows that share an about text are listed in the configuration's order
+        verdicts.setdefault(cells[0], []).append((cells[1], cells[7]))
     return verdicts
 
 
@@ -105,7 +106,8 @@ def table(config, spec_folder):
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for name, about, unit in rows_of(config):
-        limit, status = verdicts.get(about, ("", "not in this run"))
+        listed = verdicts.get(about)
+        limit, status = listed.pop(0) if listed else ("", "not in this run")
         points = values.get(name, {})
         netlists = sorted({netlist for corner in points.values() for _, netlist in corner})
         cells = [cell(points.get(corner, []), unit) for corner in CORNERS]

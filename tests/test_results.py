@@ -38,8 +38,18 @@ def test_bound_below_resolution():
 def test_verdicts(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(TABLE)
-    assert results.read_table(path)["VREF at code 16, every corner"] == (
-        "at least 0.68, at most 0.72", "met on the schematic")
+    assert results.read_table(path)["VREF at code 16, every corner"] == [
+        ("at least 0.68, at most 0.72", "met on the schematic")]
+
+
+def test_rows_sharing_an_about_text_keep_their_order(tmp_path):
+    header, rule = TABLE.splitlines()[:2]
+    lines = [header, rule,
+             "| supply current | at most 90 | 53 | uA | tt | 53 | 53 | met |",
+             "| supply current | at most 60 | 61 | uA | tt | 61 | 61 | missed |"]
+    path = tmp_path / "table.md"
+    path.write_text("\n".join(lines) + "\n")
+    assert results.read_table(path)["supply current"] == [("at most 90", "met"), ("at most 60", "missed")]
 
 
 @pytest.mark.parametrize("text", ["", "row,where\nvref_mid,tt\n", "row,where,value,unit,netlist\nvref_mid,tt,abc,V,schematic\n"])
