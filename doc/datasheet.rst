@@ -95,32 +95,37 @@ error and of ``make trim-yield``, which are model figures.
 ===============================  ==========================  ========  ========  ========  ======  =======================
 Parameter                        Condition                   Min       Typ       Max       Unit    Run
 ===============================  ==========================  ========  ========  ========  ======  =======================
-VREF, untrimmed                  code 16, corners            0.6962    0.6991    0.7015    V       sign-off, startup
-VREF, untrimmed, 3 sigma         code 16, 27 C, samples      0.6722              0.7264    V       sign-off, trim
-VREF, trimmed                    27 C, 3.3 V, samples        0.6986    0.7000    0.7016    V       sign-off, trim
+VREF, untrimmed                  code 16, corners            0.6958    0.6993    0.7018    V       sign-off, startup
+VREF, untrimmed, 3 sigma         code 16, 27 C, samples      0.6762              0.7263    V       sign-off, trim
+VREF, trimmed                    27 C, 3.3 V, samples        0.6987    0.7000    0.7014    V       sign-off, trim
 Trim step                        27 C, 3.3 V                 2.72      2.73      2.74      mV      sign-off, dac
 Trim span                        codes 0 to 31               84.7                84.9      mV      sign-off, dac
-TC, box, after trim              -40 to 125 C, nominal       2.7                 5.5       ppm/C   sign-off, trim
-TC, box, after trim              samples                     2.4                 34.0      ppm/C   sign-off, trim
+TC, box, after trim              -40 to 125 C, nominal       4.2                 5.5       ppm/C   sign-off, trim
+TC, box, after trim              samples                     3.2                 36.5      ppm/C   sign-off, trim
+TC, box, after both trims        samples                     1.6                 29.6      ppm/C   sign-off, trim
 TC above 35 ppm/C                20,000 model parts          0.4                 1.4       %       make trim-yield
-PWL breakpoint                   nominal                     36.2      37.9      41.2      C       sign-off, trim
+PWL breakpoint                   nominal                     36.0      37.4      40.9      C       sign-off, trim
 Line regulation                  2.7 to 3.6 V                                    0.07      mV      sign-off, rail (bound)
-PSRR                             1 kHz                       107.7     110.4               dB      sign-off, psrr
-PSRR                             100 kHz                     58.0      59.9                dB      sign-off, psrr
-PSRR, worst                      100 kHz to 10 MHz           54.9      57.4                dB      sign-off, psrr
-Supply current                   tt                                    53.5                uA      sign-off, startup
-Supply current                   ff_hot                                          73.3      uA      sign-off, startup
-Settling to 1%                   10 us supply ramp           57.4      68.8      85.3      us      sign-off, startup
-VREG                             2.7 to 3.6 V, -40 to 125 C  1.204     1.262     1.324     V       sign-off, rail
-Bias release                     supply ramp of 200 us       2.11      2.16      2.24      V       sign-off, startup_slow
-Output noise                     0.1 to 10 Hz, tt                      31.0                uV rms  noise
-Output noise                     10 Hz to 100 kHz, tt                  71.8                uV rms  noise
-Noise density                    1 kHz, tt                             564                 nV/rtHz noise
-Model error                      -40 to 125 C, 3.3 V                   0.21      0.24      mV      model
+PSRR                             1 kHz                       115.5     122.3               dB      sign-off, psrr
+PSRR                             100 kHz                     60.2      61.9                dB      sign-off, psrr
+PSRR, worst                      100 kHz to 10 MHz           59.8      61.4                dB      sign-off, psrr
+Supply current                   tt                                    55.7                uA      sign-off, startup
+Supply current                   ff_hot                                          75.9      uA      sign-off, startup
+Settling to 1%                   10 us supply ramp           44.4      54.0      66.0      us      sign-off, startup
+VREG                             2.7 to 3.6 V, -40 to 125 C  1.204     1.262     1.323     V       sign-off, rail
+Bias release                     supply ramp of 200 us       2.38      2.44      2.53      V       sign-off, startup_slow
+Output noise                     0.1 to 10 Hz, tt                      31.5                uV rms  noise
+Output noise                     10 Hz to 100 kHz, tt                  73.7                uV rms  noise
+Noise density                    1 kHz, tt                             574                 nV/rtHz noise
+Model error                      -40 to 125 C, 3.3 V                   0.15                mV      sign-off, model
 ===============================  ==========================  ========  ========  ========  ======  =======================
 
-The noise bench also checks that the kit's rppd resistors make noise: one
-core unit gives 1.00 times the noise of a plain resistor of its value at
+The noise figures come from ``signoff sim signoff/mambra.toml noise`` on this
+revision (the clean-clone run's noise bench ran past signoff's time limit
+before its deck skipped gmin and source stepping). The TC-above-35 ppm/C
+figure is from ``make trim-yield`` on the previous revision and was not run
+again. The noise bench also checks that the kit's rppd resistors make noise:
+one core unit gives 1.00 times the noise of a plain resistor of its value at
 every corner. The sources of the output noise are not broken down here,
 because ngspice's per-device noise summary gave implausible values for the
 kit's Verilog-A devices (every rppd unit alike, wherever it sits).
@@ -208,7 +213,7 @@ An open trim pin reads the level of code 16, which gives VREF within the
 untrimmed spread. A trimmed part needs its code held on the pins. Open slope
 pins give slope code 2, the PWL correction of the untrimmed design.
 
-Supply ripple is rejected by at least 54.9 dB from 100 kHz to 10 MHz, where
+Supply ripple is rejected by at least 59.8 dB from 100 kHz to 10 MHz, where
 switching regulators put their ripple. The rejection near 100 to 300 kHz is
 set by the pre-regulator's loop. The OTA tails follow the core's own
 currents, so ripple on the bias current no longer reaches VREF (design
