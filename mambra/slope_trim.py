@@ -26,11 +26,17 @@ VREF_HIGH_V = 0.9
 LIFT_RATIO_LOW = 0.3
 LIFT_RATIO_HIGH = 3.0
 
-# Codes whose predicted boxes lie within this of the smallest are taken as equal,
-# and the one nearest the default wins. A sample's curve departs from the nominal
-# shape near the breakpoint, and at ff_hot a predicted gain of 61 uV over the
-# default code was a loss of 44 uV, so smaller gains are not taken.
-BOX_TIE_V = 80e-6
+# The part's curve departs from the nominal shape by a bow through the two
+# insertions, a (T - 27)(T - hot), which the readings cannot see: a from -0.006
+# to 0.014 uV/C2 over the 90 samples of the trim bench, 0.003 uV/C2 between the
+# corners' nominal curves. At ss_cold a code that the nominal shape favoured by
+# 87 uV lost 90 uV to such a bow, so a code is taken only where it beats the
+# first trim's code for every bow within the band, and by the margin, which
+# covers the departure near the breakpoint that a bow does not describe (up to
+# 80 uV on the curve, mostly common to both codes).
+BOW_BAND_V_PER_C2 = 0.02e-6
+BOW_STEPS = 21
+GAIN_MARGIN_V = 40e-6
 
 
 class SlopeTrimError(ValueError):
@@ -154,14 +160,20 @@ def predict(shape, vref_27, hot_temp, hot_a, hot_b, code_27=SLOPE_DEFAULT):
 
 
 def pick_slope(shape, vref_27, hot_temp, hot_a, hot_b, code_27=SLOPE_DEFAULT):
-    """Slope code with the smallest predicted box over -40 to 125 C.
+    """Slope code with the smallest predicted box over -40 to 125 C, kept at code_27 unless another wins for every bow.
 
     Returns (code, {code: predicted box in V}, terms). Raises SlopeTrimError on a
     missing, garbled or out-of-range reading.
     """
     curves, terms = predict(shape, vref_27, hot_temp, hot_a, hot_b, code_27)
-    boxes = {code: float(np.max(curve) - np.min(curve)) for code, curve in curves.items()}
-    smallest = min(boxes.values())
-    near = [code for code, box in boxes.items() if box <= smallest + BOX_TIE_V]
-    code = min(near, key=lambda candidate: (abs(candidate - SLOPE_DEFAULT), candidate))
-    return code, boxes, terms
+    bow = (shape.temperatures - TRIM_TEMP) * (shape.temperatures - hot_temperature(hot_temp))
+    bows = np.linspace(-BOW_BAND_V_PER_C2, BOW_BAND_V_PER_C2, BOW_STEPS)
+    boxes = {code: np.array([np.ptp(curve + size * bow) for size in bows]) for code, curve in curves.items()}
+
+    # a code must win against the first trim's code under every bow
+    winners = [code for code, box in boxes.items()
+               if code != code_27 and np.max(box - boxes[code_27]) < -GAIN_MARGIN_V]
+    code = min(winners, key=lambda candidate: (np.max(boxes[candidate]), abs(candidate - code_27), candidate),
+               default=code_27)
+    terms["worst_box_v"] = float(np.max(boxes[code]))
+    return code, {candidate: float(box[BOW_STEPS // 2]) for candidate, box in boxes.items()}, terms

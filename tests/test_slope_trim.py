@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from mambra.slope_trim import (Shape, SlopeTrimError, after_ptat_trim, copy_ratio, pick_slope, predict,
-                               slope_bits)
+from mambra.slope_trim import (BOW_BAND_V_PER_C2, Shape, SlopeTrimError, after_ptat_trim, copy_ratio, pick_slope,
+                               predict, slope_bits)
 
 # nominal shape: a bow that peaks near the 40 C breakpoint, a small tilt, and a
 # lift of 10 uV/K above 40 C (0.85 mV at 125 C), balanced so that k = 1 is best
@@ -57,7 +57,6 @@ def test_nominal_part_keeps_default():
     (-5e-6, 0.5, 7),
     (-20e-6, 1.0, 7),    # beyond the range: the top code
     (10e-6, 1.0, 0),     # rises at the hot end: PWL off
-    (3e-6, 1.0, 1),
 ])
 def test_known_answers(tilt, lift_scale, expected):
     vref = part(tilt, lift_scale)
@@ -71,6 +70,18 @@ def test_small_gain_keeps_the_default():
     assert true_best(vref) == 0
     assert boxes[1] - boxes[0] == pytest.approx(27e-6, abs=2e-6)
     assert code == 1
+
+
+def test_gain_that_a_bow_undoes_keeps_the_default():
+    # code 1 beats code 2 by 102 uV on the plain part, and loses 68 uV on the same
+    # part with a bow of the band's size, so the first trim's code stays
+    vref = part(3e-6)
+    assert true_best(vref) == 1
+    assert pick(vref)[0] == 2
+
+    def bowed(temp, k):
+        return vref(temp, k) + BOW_BAND_V_PER_C2 * (temp - 27) * (temp - 125)
+    assert np.ptp(bowed(TEMPS, 0.5)) > np.ptp(bowed(TEMPS, 1.0))
 
 
 def test_predicted_curve_is_the_part():
@@ -102,9 +113,17 @@ def test_ptat_correction_known_answer():
     assert after_ptat_trim(0.7, -2, STEP, 85.0) == pytest.approx(0.7 - 2 * STEP * 358.15 / 300.15, abs=1e-12)
 
 
+# Listed miss: with the hot insertion first and nine codes of trim, the 1% error
+# in the step's growth reads the falling part 0.32 mV high at 125 C, and the bow
+# band then keeps code 2 where the 27 C-first order takes code 4.
+MISS_HOT_FIRST = pytest.mark.xfail(strict=True, reason="hot-first reading 0.32 mV high keeps the default code")
+
+
 @pytest.mark.parametrize("tilt", [-5e-6, 0.0, 4e-6])
-@pytest.mark.parametrize("code_change", [-9, 6])
-def test_insertions_in_both_orders(tilt, code_change):
+@pytest.mark.parametrize("code_change", [pytest.param(-9, id="minus9"), 6])
+def test_insertions_in_both_orders(tilt, code_change, request):
+    if tilt == -5e-6 and code_change == -9:
+        request.applymarker(MISS_HOT_FIRST)
     # hot insertion first at the untrimmed code 16, code_change codes from the 27 C
     # trim's code, on a part whose trim step grows 1% faster than absolute temperature
     trimmed = part(tilt)

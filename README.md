@@ -196,10 +196,13 @@ nominal run at tt (`make slope-shape`, to be run again whenever the core
 changes). The procedure takes the lift per unit of k from the two hot
 readings and scales the nominal PWL shape by it, takes the offset from the
 27 C reading and a linear tilt from what the hot reading leaves against the
-nominal shape, and picks the code whose predicted VREF has the smallest box
-from -40 to 125 C. Codes within 80 uV of the smallest predicted box count as
-equal, and the one nearest code 2 is taken, because a sample's curve departs
-from the nominal shape near the breakpoint by tens of microvolts. The procedure refuses a missing,
+nominal shape, and predicts VREF at every code. A sample's curve departs from
+that prediction by a bow through the two insertions that the readings cannot
+see, so a code other than code 2 is taken only when its predicted box beats
+code 2's for every bow a (T - 27)(T - hot) with a within +-0.02 uV/C2, by at
+least 40 uV. Among such codes the one with the smallest box under the worst
+bow is taken. A part whose gain is smaller keeps code 2, so the hot trim
+never leaves a part worse than its 27 C trim within that band. The procedure refuses a missing,
 garbled or out-of-range reading, an insertion below 60 C, and readings whose
 lift per unit of k lies outside 0.3 to 3 times the nominal lift (readings
 swapped between the codes, or a dead PWL branch). When the hot insertion
