@@ -53,11 +53,29 @@ meas tran vreg_final avg v(xdut.vreg) from=590u to=600u
 let vreg_overshoot_mv = (vreg_restart_v - vreg_final) * 1000
 meas tran vref_v avg v(vref) from=590u to=600u
 
+* VREF in hold, the supply where it leaves 1% on the fall, and its return
+meas tran vref_hold_v max v(vref) from=290u to=300u
+let below = v(vref) - 0.99 * vref_before_v
+meas tran t_vref_low when below=0 fall=1 from=150u to=300u
+meas tran vdd_vref_low_v find v(vdd) at=t_vref_low
+let okhalf = v(xdut.bias_ok) - 0.5 * v(vdd)
+meas tran t_release when okhalf=0 rise=1 from=300u to=600u
+let outside = abs(v(vref) - vref_before_v) - 0.01 * vref_before_v
+meas tran t_back when outside=0 cross=last from=300u to=600u
+let vref_back_us = (t_back - t_release) * 1e6
+* a VREF still outside the band at the end has no return time
+if abs(vref_v - vref_before_v) > 0.01 * vref_before_v
+  let vref_back_us = 999
+end
+
 echo "vref_before_v = $&vref_before_v"
 echo "bias_ok_dip_v = $&bias_ok_dip_v"
 echo "vldo_dip_mv = $&vldo_dip_mv"
 echo "vreg_restart_v = $&vreg_restart_v"
 echo "vreg_overshoot_mv = $&vreg_overshoot_mv"
 echo "vref_v = $&vref_v"
+echo "vref_hold_v = $&vref_hold_v"
+echo "vdd_vref_low_v = $&vdd_vref_low_v"
+echo "vref_back_us = $&vref_back_us"
 .endc
 .end

@@ -33,7 +33,7 @@ rslope2 spin2 slope2 1k
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 slope0 slope1 slope2 vref mambra
 
 .option method=gear reltol=1e-4
-.save v(vref) v(xdut.vreg) v(xdut.bias_ok) v(xdut.vref_ldo)
+.save v(vref) v(xdut.vreg) v(xdut.bias_ok) v(xdut.vref_ldo) v(vdd)
 
 .control
 tran 50n 200u 0 20n
@@ -49,10 +49,25 @@ meas tran vreg_final avg v(xdut.vreg) from=190u to=200u
 let vreg_overshoot_mv = (vreg_restart_v - vreg_final) * 1000
 meas tran vref_v avg v(vref) from=190u to=200u
 
+* VREF in hold and its return after the release
+meas tran vref_before_v avg v(vref) from=90u to=100u
+meas tran vref_hold_v min v(vref) from=101u to=102u
+let okhalf = v(xdut.bias_ok) - 0.5 * v(vdd)
+meas tran t_release when okhalf=0 rise=1 from=101u to=200u
+let outside = abs(v(vref) - vref_before_v) - 0.01 * vref_before_v
+meas tran t_back when outside=0 cross=last from=101u to=200u
+let vref_back_us = (t_back - t_release) * 1e6
+* a VREF still outside the band at the end has no return time
+if abs(vref_v - vref_before_v) > 0.01 * vref_before_v
+  let vref_back_us = 999
+end
+
 echo "bias_ok_dip_v = $&bias_ok_dip_v"
 echo "vldo_dip_mv = $&vldo_dip_mv"
 echo "vreg_restart_v = $&vreg_restart_v"
 echo "vreg_overshoot_mv = $&vreg_overshoot_mv"
 echo "vref_v = $&vref_v"
+echo "vref_hold_v = $&vref_hold_v"
+echo "vref_back_us = $&vref_back_us"
 .endc
 .end
