@@ -63,9 +63,12 @@ XMI3   iota     vbpc     pi       vdd      sg13_hv_pmos  w=4u    l=4u    ng=1 as
 *-------------------------------------------------------------------------------
 
 * current sense
+* XMH2 shorts XRH in hold, so the release needs 25% more current than the re-hold.
 XMD1   pd       vbp      vdd      vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMD2   sense    vbpc     pd       vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XRD    sense    vss      vss               rppd          w=0.5u  l=3800u b=0  $ 2 MOhm, sense passes an NMOS threshold at half current
+XRD    sense    sx       vss               rppd          w=0.5u  l=4680u b=0  $ 2.43 MOhm, sense passes vc at 16 to 45% of the running current
+XRH    sx       vss      vss               rppd          w=0.5u  l=1170u b=0  $ 608 kOhm, hysteresis
+XMH2   sx       hold     vss      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 * comparator reference, a second VBE + IR branch
 XMV1   pv       vbp      vdd      vdd      sg13_hv_pmos  w=4u    l=8u    ng=1 as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u   $ unit W/L at four times the area, for matching
@@ -73,6 +76,27 @@ XMV2   vc       vbpc     pv       vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as
 XRV    vc       nv       vss               rppd          w=0.5u  l=680u  b=0  $ 354 kOhm, as XR2
 XQV    nv       nv       vss      vss      npn13G2       Nx=1 selft=0
 XCV    vc       vss                        cap_cmim      w=10u   l=10u
+
+* sense comparator, sense against vc
+XMT2   stail    vbp      vdd      vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XME1   e1       sense    stail    stail    sg13_hv_pmos  w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
+XME2   above    vc       stail    stail    sg13_hv_pmos  w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
+XME3   e1       e1       vss      vss      sg13_hv_nmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XME4   above    e1       vss      vss      sg13_hv_nmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+
+* level restore, live high above the threshold
+XMF1   under    above    vss      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMF2   under    vbp      vdd      vdd      sg13_hv_pmos  w=1u    l=8u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ 0.25 uA
+XMF3   live     under    vss      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMF4   live     under    vdd      vdd      sg13_hv_pmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+
+* Idle needs no bias: it sits at vdd while the multiplier carries no current and
+* forces hold even though live and good are then undefined.
+XMJ1   idle     sense    vdd      vdd      sg13_hv_pmos  w=0.5u  l=40u   ng=1 as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u   $ weak, idle near 10 mV when running
+XMJ2   idle     sense    vss      vss      sg13_hv_nmos  w=1u    l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XCI    vdd      idle                       cap_cmim      w=10u   l=10u  $ idle follows vdd during the ramp
+XMJ3   awake    idle     vss      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMJ4   awake    idle     vdd      vdd      sg13_hv_pmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 * supply divider
 * Re-hold at vc/0.428 (2.33 V at tt) with XRT1 shorted, release at vc/0.409.
@@ -99,14 +123,14 @@ XMK2   low      vbp      vdd      vdd      sg13_hv_pmos  w=1u    l=8u    ng=1 as
 XMK3   good     low      vss      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMK4   good     low      vdd      vdd      sg13_hv_pmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
-* ready gate
-* XMG5 returns ready to vdd when the supply falls while the multiplier still
-* runs, which the weak pull-up on sense cannot do.
-XMG1   ready    sense    vdd      vdd      sg13_hv_pmos  w=0.5u  l=40u   ng=1 as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u   $ weak
+* ready gate, a static NAND of live, good and awake
+* XMG5 returns ready to vdd when the supply falls while the multiplier still runs.
+XMG1   ready    live     vdd      vdd      sg13_hv_pmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMG5   ready    good     vdd      vdd      sg13_hv_pmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-XMG2   ready    sense    ng       vss      sg13_hv_nmos  w=1u    l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-XMG3   ng       good     ng2      vss      sg13_hv_nmos  w=1u    l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-XMG4   ng2      vbn      vss      vss      sg13_hv_nmos  w=1u    l=4u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ 0.5 uA into XCR, about 0.5 us
+XMG6   ready    awake    vdd      vdd      sg13_hv_pmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMG2   ready    live     ng       vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMG3   ng       good     ng2      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMG4   ng2      awake    vss      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 * output chain
 XCR    vdd      ready                      cap_cmim      w=12u   l=12u  $ holds ready at vdd during the ramp
