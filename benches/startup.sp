@@ -32,7 +32,7 @@ rslope2 spin2 slope2 1k
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 slope0 slope1 slope2 vref mambra
 
 .option method=gear reltol=1e-4
-.save v(vref) v(xdut.vreg) i(vsupply) v(xdut.vref_ldo) v(vdd)
+.save v(vref) v(xdut.vreg) i(vsupply) v(xdut.vref_ldo) v(vdd) v(xdut.bias_ok)
 
 .control
 * A 20 ns step limit: with longer steps the time step collapses where bias_ok
@@ -60,10 +60,19 @@ let excess = v(xdut.vreg) - v(xdut.vref_ldo) / 0.8
 meas tran vreg_excess max excess
 let vreg_excess_mv = vreg_excess * 1000
 
+* final rail, and bias_ok released to the end against the supply
+meas tran vreg_v avg v(xdut.vreg) from=290u to=300u
+meas tran bias_ok_min_v min v(xdut.bias_ok) from=60u to=300u
+meas tran vdd_end avg v(vdd) from=290u to=300u
+let bias_ok_ratio = bias_ok_min_v / vdd_end
+
 echo "vref_v = $&vref_v"
 echo "t_settle_us = $&t_settle_us"
 echo "vreg_peak_v = $&vreg_peak_v"
 echo "idd_ua = $&idd_ua"
 echo "vreg_excess_mv = $&vreg_excess_mv"
+echo "vreg_v = $&vreg_v"
+echo "bias_ok_min_v = $&bias_ok_min_v"
+echo "bias_ok_ratio = $&bias_ok_ratio"
 .endc
 .end
