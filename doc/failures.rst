@@ -756,6 +756,110 @@ Fix
   every corner and the restart peaks 64 mV above its final value at
   ff_hot.
 
+3.2 bias_ok returned to hold for good at the cold fast corner
+-------------------------------------------------------------
+
+Symptom
+  At ff, -40 C and 3.6 V with typical passives (configuration
+  signoff/mambra_crossings.toml, power-up bench, core extracted), bias_ok
+  released during the ramp and the soft start began, but ready, at 0.17 V at
+  10 us, rose at about 0.11 V/us. The output chain switched at 20.9 us, hold
+  discharged vref_ldo, and VREG and VREF fell to 0 V and stayed there to the
+  end of the run (VREF peaked at 0.168 V). The supply comparator was not
+  involved: good stayed at VDD and vt sat 0.45 to 0.52 V above vc. sense was
+  1.61 V. The bias block alone on the same ramp (scratch deck) ended in hold
+  at ff, -40 C and 3.6 V with typical and with wcs passives (ready 2.9 and
+  3.1 V), and ran at 2.7 V and at tt, -40 C and 3.3 V (ready 16 and 51 mV).
+
+Cause
+  ready was a ratioed node. It was pulled down only through a 0.5 uA sink
+  from vbn (XMG4) and pulled up by a weak PMOS (XMG1) whose gate was sense,
+  so XMG1 saw VDD - sense, 2.0 V here, and was never off while the part ran.
+  The low level of ready was the ratio of two currents that move in opposite
+  directions with the multiplier current, the supply and the temperature,
+  and at cold, high supply and fast PMOS the pull-up won.
+
+Fix
+  Every node of the output path is now a logic level, and no contest on
+  ready or hold depends on an analog level. The parts are listed in the next
+  table.
+
+  ==============  ============================================================
+  Part            Function
+  ==============  ============================================================
+  XMD1, XMD2      copy of the multiplier current into sense
+  XRD, XRH        2.43 MOhm and 608 kOhm to ground; XMH2 shorts XRH in hold,
+                  so the release needs more current than the re-hold
+  XMT2, XME1-4    PMOS-input comparator, sense against vc, tail from vbp;
+                  output above
+  XMF1-4          level restore to live (0.25 uA load from vbp, inverter),
+                  high when the multiplier current is above the threshold
+  XMJ1, XMJ2      idle, at VDD while the multiplier carries no current and
+                  within 1 mV of ground when it runs; needs no bias
+  XMJ3, XMJ4      inverter from idle to awake
+  XMG1-6          static NAND of live, good and awake into ready; XMG5 is
+                  the pull-up that returns ready to hold on a supply dip
+  ==============  ============================================================
+
+  The comparators have no tail current while the multiplier is off, so live
+  and good are then undefined, and idle holds ready at VDD on its own. The
+  supply comparator, its hysteresis switch, the level restore of good, the
+  output chain, XMW2 and the soft start are unchanged.
+
+  The threshold is read in a scratch deck of the bias block alone, with vbn
+  forced and swept up and down, as the current of the degenerated branch
+  (the voltage on XRS) against the running current of the same corner. Over
+  tt, ss and ff, typical, wcs and bcs passives, -40, 27 and 125 C and 2.7
+  and 3.6 V (54 points), live rises at 16 to 44 % of the running current and
+  falls at 14 to 35 %, and hold releases at 17 to 44 %. On 30 fixed-seed
+  mismatch samples live rises at 33 to 43 % (tt, wcs, -40 C, 2.7 V) and at
+  36 to 49 % (ff, wcs, -40 C, 3.6 V). The threshold falls with temperature,
+  because vc is nearly flat while the multiplier current rises.
+
+  The switching points of the stages driven, from DC sweeps of the same
+  devices at tt, ss, ff, sf and fs, -40 and 125 C, 2.7 and 3.6 V, are given in
+  the next table with the levels met.
+
+  ===========================  ===========  ==========================
+  Stage driven                 Switches at  Levels of its input
+  ===========================  ===========  ==========================
+  XMF1 (from above)            0.48-0.71 V  above 20 mV or less at 0.8
+                                            times the threshold, 2.89 V
+                                            or more when running at 3.6 V
+  inverters (under, idle,      1.03-1.45 V  rails within 1 mV when
+  ready, ready1)                            running, idle 15 mV below
+                                            VDD with no current
+  NAND inputs                  1.04-1.64 V  live, good and awake at VDD
+                                            when running
+  ===========================  ===========  ==========================
+
+  The runs after the change are given in the next table.
+
+  =====================================  =================================
+  Run                                    Result
+  =====================================  =================================
+  power-up, crossings configuration,     bias_ok at VDD from 60 us to the
+  five corners, nominal                  end at every corner; VREF 0.6959
+                                         to 0.7023 V
+  power-up, ff, -40 C, 3.6 V, wcs,       bias_ok released to the end on
+  10 samples                             every sample, VREF 0.6921 to
+                                         0.7081 V
+  power-up, tt, -40 C, 3.3 V,            bias_ok released to the end on
+  10 samples                             every sample, VREF 0.6887 to
+                                         0.7047 V
+  hold_zero, three corners, 2.7 and      bias_ok at most 26 uV; with idle
+  3.6 V                                  forced low (scratch deck) bias_ok
+                                         rose to VDD
+  supply current, tt                     55.8 uA
+  =====================================  =================================
+
+  The dip rows hold at tt, ss_cold and ff_hot: the restart after every dip
+  lies within 4.2 mV of the final rail, bias_ok is at ground through the
+  2 us dip, release on the 200 us ramp is at 2.433, 2.515 and 2.371 V, and
+  the eight samples of no_rehold stay at 2.6 V. VREF settles in 53.2, 64.8
+  and 43.8 us on the 10 us ramp. With XMG5 left out (fault ready_pullup)
+  bias_ok stays at 1.8 V through the 2 us dip at tt.
+
 4 Pre-regulator
 ===============
 
@@ -935,6 +1039,34 @@ Fix
 
   With the full 5 pF the band minimum was 61.5 dB at ss_cold, but VREF
   settled in 71.7 us there, over the 70 us of its own row.
+
+4.5 Rail overshoot at the cold fast crossing with wcs passives (open)
+--------------------------------------------------------------------
+
+Symptom
+  Once the detector stayed released at ff, -40 C and 3.6 V (section 3.2),
+  VREG peaked at 1.61 V with wcs passives (row vreg_peak_crossing of
+  signoff/mambra_crossings.toml, at most 1.5 V), and at 1.34 to 2.56 V on 10
+  fixed-seed mismatch samples at the same point, seven of them above 1.5 V.
+  With typical passives the nominal run peaked at 1.33 V, and at tt, -40 C
+  and 3.3 V the 10 samples stayed within 1.28 to 1.34 V. Every run ends with
+  VREG at 1.25 to 1.32 V and VREF within 0.692 to 0.708 V.
+
+Cause
+  The waveforms of the nominal run show VREG held near 0.86 to 0.96 V from
+  about 20 to 33 us, while its command was already 1.27 V. In that window
+  the core lacks headroom at -40 C (na and nb near 0.81 to 0.93 V, a1out
+  near 0.5 V), draws up to about 65 uA more than it does when running (the
+  supply current rose to 108 uA against 45 uA at the end), and pgate winds
+  down to 1.27 V. When the core enters regulation its current falls within
+  about 1 us, and the pass device charges the 67.5 pF on VREG before the
+  loop recovers. The same window is seen in the runs before section 3.2,
+  where hold cut the power-up short. It is not in the detector.
+
+Fix
+  None yet. The row stands in the pending list. A fix is expected in the
+  core's start-up, which sets the current drawn below its headroom, or in a
+  slower soft start through the window; neither was tried.
 
 5 Model
 =======
