@@ -4,7 +4,7 @@
 import csv
 import os
 
-from . import bench, slope_trim, spice, tempco, trim
+from . import bench, detector, slope_trim, spice, tempco, trim
 from .fixture import RUNNING_VREF, code_seeds, dut, power_up_state, seed_lines, seeded_vref
 from .slope_trim import SLOPE_DEFAULT, SLOPE_MAX, SLOPE_MIN, copy_ratio
 
@@ -35,6 +35,9 @@ NOMINAL_SHAPE = bench.ROOT / "mambra" / "nominal_shape.csv"
 CHECK_TC_PPM = 15.0
 # MAMBRA_SLOPE_SWEEPS=all sweeps every sample at its chosen slope code (make slope-sweeps).
 SWEEP_ALL = "MAMBRA_SLOPE_SWEEPS"
+
+# supplies at which the detector's static margins are read over temperature
+DETECTOR_VDD = (2.7, 3.3, 3.6)
 
 
 def trim_state(setup, code):
@@ -156,6 +159,43 @@ def spice_number(text):
         if text.endswith(suffix):
             return float(text[: -len(suffix)]) * scale[suffix]
     return float(text)
+
+
+def detector_sweeps(setup, code, state):
+    """Detector node levels over -40 to 125 C at each supply of DETECTOR_VDD, seeded from the trim state.
+
+    Returns the smallest level margin with its node, supply and temperature,
+    the largest release fraction, and the smallest lead of vt over vc at 2.7 V.
+    """
+    nodes = list(detector.HIGH_NODES) + list(detector.LOW_NODES) + list(detector.SENSE_NODES) + ["vt"]
+    probes = {node: f"v(xdut.xbias.{node})" for node in nodes if node != "bias_ok"}
+    probes.update({"bias_ok": "v(xdut.bias_ok)", "vref": "v(vref)"})
+    lines = seed_lines(code_seeds(state, code, SLOPE_DEFAULT, setup["vdig"])) + [".control", "op"]
+    for index, vdd in enumerate(DETECTOR_VDD):
+        lines += [f"alter vsupply dc = {vdd:g}"] + sweep_lines(f"d{index}", probes)
+    lines += [".endc"]
+    body = dut(TRIM_VDD, code, setup["vdig"]) + "\n".join(lines)
+    text = bench.deck("Mambra bias-ready detector levels from -40 to 125 C", setup["header"], setup["cells"], body,
+                      temp=TRIM_TEMP, vdd=TRIM_VDD)
+    results = spice.run(text, setup["folder"], "detector_sweep")
+
+    worst_margin, worst_fraction, vt_lead = None, 0.0, None
+    for index, vdd in enumerate(DETECTOR_VDD):
+        for temp, levels in sorted(sweep_points(results, f"d{index}", probes).items()):
+            if levels["vref"] < RUNNING_VREF:
+                raise bench.BenchError(f"core not running in the detector sweep at {vdd:g} V and {temp:g} C")
+            try:
+                margin, node = detector.level_margin(levels)
+                fraction = detector.release_fraction(levels)
+            except detector.ReadingError as error:
+                raise bench.BenchError(f"detector at {vdd:g} V and {temp:g} C: {error}") from None
+            if worst_margin is None or margin < worst_margin[0]:
+                worst_margin = (margin, node, vdd, temp)
+            worst_fraction = max(worst_fraction, fraction)
+            if vdd == min(DETECTOR_VDD):
+                lead = levels["vt"] - levels["vc"]
+                vt_lead = lead if vt_lead is None else min(vt_lead, lead)
+    return worst_margin, worst_fraction, vt_lead
 
 
 # ------------------------------------------------------------------------------
@@ -321,6 +361,15 @@ def main():
     }
     figures["t_break_c"] = t_break if t_break is not None else 999.0
     figures.update(slope_figures(setup, code, state, vref_trim, temps, vref, nout, ntap))
+
+    (margin, _, margin_vdd, margin_temp), fraction, vt_lead = detector_sweeps(setup, code, state)
+    figures.update({
+        "detector_margin_v": margin,
+        "detector_margin_vdd_v": margin_vdd,
+        "detector_margin_temp_c": margin_temp,
+        "release_fraction": fraction,
+        "rehold_lead_mv": vt_lead * 1e3,
+    })
     bench.report(figures)
 
 
