@@ -31,7 +31,7 @@ help:
 	@echo "make trim-yield     trim procedure on the model over 20,000 parts a corner (record)"
 	@echo "make slope-shape    nominal curve and PWL lift at tt for the slope procedure, mambra/nominal_shape.csv"
 	@echo "make slope-sweeps   every trim sample swept at its chosen slope code (record; CORNERS=tt ss_cold ff_hot)"
-	@echo "make crossings      shortest benches at the crossings of the ranges (record)"
+	@echo "make crossings      shortest benches at the crossings, power-up on 30 seeds at the cold ones (record)"
 	@echo "make datasheet      benches of the datasheet curves at every corner, then doc/curve_*.png"
 	@echo "make clean          remove build/"
 
@@ -107,12 +107,20 @@ dropout:
 	@echo "# make dropout (signoff sim signoff/mambra.toml dropout), extracted core, run on $$(date -u +%F)" > $(RECORDS)/dropout.txt
 	signoff sim $(CONFIG) dropout -j 2 --out build/dropout 2>&1 | tee -a $(RECORDS)/dropout.txt
 
-# shortest bench of each block at the crossings of the ranges, outside CI
+# Shortest bench of each block at the crossings of the ranges, then the power-up
+# on 30 fixed seeds at the cold crossings (tt at -40 C and 3.3 V, ff at -40 C and
+# 3.6 V with wcs passives, ss_cold), outside CI.
 crossings: extract
 	@mkdir -p $(RECORDS)
-	@echo "# make crossings (signoff sim benches/crossings.toml oppoint rail psrr startup core_loop ldo_loop), extracted core, run on $$(date -u +%F)" > $(RECORDS)/crossings.txt
+	@echo "# make crossings (signoff sim benches/crossings.toml oppoint rail psrr startup core_loop ldo_loop, then startup on 30 seeds at tt_cold_high --at vdd=3.3, ff_cold_high_wcs and ss_cold), extracted core, run on $$(date -u +%F)" > $(RECORDS)/crossings.txt
 	signoff sim benches/crossings.toml oppoint rail psrr startup core_loop ldo_loop \
 	  -j $(JOBS) --out build/crossings 2>&1 | tee -a $(RECORDS)/crossings.txt
+	signoff sim signoff/mambra_crossings.toml startup --corner tt_cold_high --at vdd=3.3 --samples 30 \
+	  -j $(JOBS) --out build/crossings-tt 2>&1 | tee -a $(RECORDS)/crossings.txt
+	signoff sim signoff/mambra_crossings.toml startup --corner ff_cold_high_wcs --samples 30 \
+	  -j $(JOBS) --out build/crossings-ff 2>&1 | tee -a $(RECORDS)/crossings.txt
+	signoff sim $(CONFIG) startup --corner ss_cold --samples 30 \
+	  -j $(JOBS) --out build/crossings-ss 2>&1 | tee -a $(RECORDS)/crossings.txt
 
 # trim procedure on the model over a large population, outside CI
 trim-yield: extract

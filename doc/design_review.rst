@@ -699,3 +699,80 @@ are kept in the next table, with the run that answers each.
        design already carry.
      - iota_sens and idd rows
      - see the results table
+
+14 Review of the revision after the detector and the slope trim
+===============================================================
+
+The plan's revision after the supply-dip detector and the slope trim was
+worked by hand by one reviewer against the specification and the measured
+figures, and gave F29 to F33. Runs of the landed circuit at points inside the
+specified ranges that none of CI's three corners covers gave F34. The table
+below keeps each finding with its fix, or the reason it is still open, and
+the rows that cover it. The crossings are judged by ``signoff run
+signoff/mambra_crossings.toml`` (five corners of their own, whole circuit
+with the core extracted), the detector's static margins by the trim bench of
+``signoff run signoff/mambra.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Figure
+   * - F29
+     - The tilt tail after the 27 C trim (up to 36.5 ppm/C) needs 3.5 to
+       4.5 sigma of a 1 mV Pelgrom sum, so a one-sigma-per-group
+       attribution would miss it.
+     - high
+     - Open. The attribution on the tail samples has not been run; row
+       tc_samples stays in the pending list.
+     - row tc_samples (pending)
+     - see the results table
+   * - F30
+     - Larger CTAT copies load a2out in proportion and would cost A2 6 to
+       7 us of settling.
+     - medium
+     - Open, with F29: no copy has been resized.
+     - rows a2_pm, settle_70
+     - see the results table
+   * - F31
+     - A 30-seed power-up at three cold crossings in CI costs about
+       110 minutes of CPU.
+     - medium
+     - The detector's static margins are read on every sample in the trim
+       bench's DC sweeps at 2.7, 3.3 and 3.6 V from -40 to 125 C, the
+       nominal power-up runs at the crossings in CI, and the 30-seed
+       power-ups are a recorded make target (make crossings).
+     - rows detector_levels, detector_release, detector_rehold_lead;
+       signoff/mambra_crossings.toml; crossings record
+     - see the results table
+   * - F32
+     - A rail-to-rail sense stage biased from the multiplier leaves hold
+       undefined while the multiplier carries no current.
+     - medium
+     - The node idle, a weak PMOS against an NMOS on sense, sits at VDD
+       with no multiplier current and forces hold through awake on its own.
+     - row hold_zero (start-up tied off, comparators tipped towards
+       release, 2.7 and 3.6 V, every corner)
+     - bias_ok at most 26 uV
+   * - F33
+     - A larger input pair for A1 alone breaks the two identical OTAs.
+     - low
+     - Open, with F29: the OTA pair is unchanged.
+     - row a1_pm, a2_pm
+     - see the results table
+   * - F34
+     - At ff, -40 C and 3.6 V the ratioed ready node crept up and the
+       circuit returned to hold for good after its power-up.
+     - high
+     - The sense copy is compared against vc by a PMOS pair with a tail
+       from vbp and restored rail to rail (live), with hysteresis from XRH
+       shorted in hold, and ready is a static NAND of live, good and awake
+       (design failures, section 3.2).
+     - signoff/mambra_crossings.toml, row bias_ok_crossing at five corners;
+       rows detector_levels and detector_release on 30 samples a corner
+     - bias_ok released to the end at every crossing
