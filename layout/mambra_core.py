@@ -2,28 +2,14 @@
 # ------------------------------------------------------------------------------
 # mambra_core.py  core layout from the SG13G2 KLayout PCells
 # ------------------------------------------------------------------------------
-import os
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-KIT = Path(os.environ.get("KLAYOUT_PATH",
-                          os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")))
-sys.path += [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import Drawing, output_path, series_nodes, um  # noqa: E402
 
-try:
-    import klayout.db as db
-except ImportError:
-    import pya as db
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-# Under klayout -zz -r the output path comes from -rd gds=PATH.
-if "gds" in globals():
-    OUTPUT = Path(globals()["gds"])
-elif len(sys.argv) > 1 and sys.argv[1].endswith(".gds"):
-    OUTPUT = Path(sys.argv[1])
-else:
-    OUTPUT = Path("build/layout/mambra_core.gds")
+OUTPUT = output_path(globals(), "build/layout/mambra_core.gds")
 PORTS = ["vreg", "vss", "iota", "trim0", "trim1", "trim2", "trim3", "trim4",
          "slope0", "slope1", "slope2", "vref"]
 
@@ -100,36 +86,8 @@ CHANNEL_GAP  = 1.0
 TIE_GAP      = 1.0
 TRUNK_MARGIN = 4.0
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "TopMetal1": (126, 0), "Metal5": (67, 0), "Metal2.text": (10, 25),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("mambra_core")
-layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(name, x, y, size):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-def pcell(name, params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"SG13_dev has no PCell {name}")
-    return cell
-
+drawing = Drawing("mambra_core")
+box, square, strap, pcell = drawing.box, drawing.square, drawing.strap, drawing.pcell
 
 # ------------------------------------------------------------------------------
 # Units: a PCell with its pins
@@ -207,9 +165,9 @@ def cap(side, top_net, bottom_net):
 
     def draw(x, y):
         box("TopMetal1", x + middle - 1.0, y + side - 1.0, x + middle + 1.0, y + side + 3.0)
-        top.insert(db.DCellInstArray(top_stack.cell_index(), db.DTrans(x + middle, y + side + 2.2)))
+        drawing.place(top_stack, x + middle, y + side + 2.2)
         box("Metal5", x + middle - 1.0, y - 0.5, x + middle + 1.0, y - 3.0)
-        top.insert(db.DCellInstArray(bottom_stack.cell_index(), db.DTrans(x + middle, y - 2.4)))
+        drawing.place(bottom_stack, x + middle, y - 2.4)
     unit = Unit(cell, [(middle, side + 2.2, top_net, "up m2"), (middle, -2.4, bottom_net, "down m2")], draw)
     unit.top, unit.bottom = side + 3.2, -3.4
     # wide plates need 0.6 um beside them
@@ -324,13 +282,8 @@ def pwl_dummy():
 # Resistor array: R1 to R4 units interleaved, series chains alternate ends
 # ------------------------------------------------------------------------------
 def chain(first, last, prefix, count):
-    nodes = [first] + [f"{prefix}_{k}" for k in range(1, count)] + [last]
-
-    def factory(k):
-        if k % 2 == 0:
-            return resistor(R_WIDTH, R_LENGTH, nodes[k + 1], nodes[k])
-        return resistor(R_WIDTH, R_LENGTH, nodes[k], nodes[k + 1])
-    return factory
+    nodes = series_nodes(first, last, prefix, count)
+    return lambda k: resistor(R_WIDTH, R_LENGTH, *nodes[k])
 
 
 resistor_groups = [
@@ -342,10 +295,7 @@ resistor_groups = [
 
 
 def r5_unit(k):
-    nodes = ["nout"] + [f"nr5_{j}" for j in range(1, R5_UNITS)] + ["vref"]
-    if k % 2 == 0:
-        return resistor(R5_WIDTH, R5_LENGTH, nodes[k + 1], nodes[k])
-    return resistor(R5_WIDTH, R5_LENGTH, nodes[k], nodes[k + 1])
+    return resistor(R5_WIDTH, R5_LENGTH, *series_nodes("nout", "vref", "nr5", R5_UNITS)[k])
 
 
 # ------------------------------------------------------------------------------
@@ -542,7 +492,7 @@ def draw_channel(tracks, nets, base, direction, pin_y, x0):
     """tracks grow away from the row: direction +1 above, -1 below"""
     for net, (track, left, right) in tracks.items():
         ty = base + direction * track * TRACK_PITCH
-        box("Metal3", x0 + left - 0.15, ty - WIRE / 2, x0 + right + 0.15, ty + WIRE / 2)
+        strap("Metal3", x0 + left, ty, x0 + right, ty, WIRE)
         for px in nets[net]:
             square("Via2", x0 + px, ty, VIA)
         if net in trunk_x:
@@ -550,7 +500,7 @@ def draw_channel(tracks, nets, base, direction, pin_y, x0):
             trunk_span[net].append(ty)
         for px in nets[net]:
             py = pin_y[(px, net, "up" if direction > 0 else "do")]
-            box("Metal2", x0 + px - WIRE / 2, py - 0.15 * direction, x0 + px + WIRE / 2, ty + 0.15 * direction)
+            strap("Metal2", x0 + px, py, x0 + px, ty, WIRE)
 
 
 for row, (down, up) in zip(placed, channels):
@@ -571,7 +521,7 @@ for row, (down, up) in zip(placed, channels):
     x0 = origin_x
     pin_y = {}
     for unit, ux in zip(row["units"], row["positions"]):
-        top.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(x0 + ux, row_y)))
+        drawing.place(unit.cell, x0 + ux, row_y)
         if unit.draw:
             unit.draw(x0 + ux, row_y)
         for px, py, net, side in unit.pins:
@@ -583,7 +533,7 @@ for row, (down, up) in zip(placed, channels):
 
     if row["body"] == "npn":
         last = x0 + row["positions"][-1]
-        box("Metal3", trunk_x["vss"] - 0.15, row_y - WIRE / 2, last + 0.15, row_y + WIRE / 2)
+        strap("Metal3", trunk_x["vss"], row_y, last, row_y, WIRE)
         square("Via2", trunk_x["vss"], row_y, VIA)
         trunk_span["vss"].append(row_y)
 
@@ -591,7 +541,7 @@ for row, (down, up) in zip(placed, channels):
         left, bottom, right, upper = row["tie_box"]
         tap = "ntap1" if row["body"] == "pmos" else "ptap1"
         cell = pcell(tap, {"w": um(right - left), "l": um(upper - bottom)})
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0 + left, row_y + bottom)))
+        drawing.place(cell, x0 + left, row_y + bottom)
         pin_y[(-1.5, row["tie"], "up")] = row_y + bottom + 0.5
         square("Via1", x0 - 1.5, row_y + bottom + 0.5, VIA)
 
@@ -603,24 +553,17 @@ for row, (down, up) in zip(placed, channels):
 
 for net, ys in trunk_span.items():
     x = trunk_x[net]
-    box("Metal2", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, max(ys) + 0.15)
+    strap("Metal2", x, min(ys), x, max(ys), WIRE)
 
 # ------------------------------------------------------------------------------
 # Port labels on the trunks
 # ------------------------------------------------------------------------------
 for net in PORTS:
     ys = trunk_span[net]
-    top.shapes(layer["Metal2.text"]).insert(
-        db.DText(net, db.DTrans(trunk_x[net], (min(ys) + max(ys)) / 2)))
+    drawing.label("Metal2.text", net, trunk_x[net], (min(ys) + max(ys)) / 2)
 
 # ------------------------------------------------------------------------------
-# Static cells and output
+# Output
 # ------------------------------------------------------------------------------
-for instance in list(top.each_inst()):
-    instance.convert_to_static()
-layout.cleanup()
-
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUTPUT))
-bbox = top.dbbox()
+bbox = drawing.write(OUTPUT)
 print(f"{OUTPUT}: {bbox.width():.1f} x {bbox.height():.1f} um, {len(globals_)} trunks, {len(ROWS)} rows")
