@@ -9,6 +9,9 @@ JOBS    ?= 4
 RECORDS := doc/records
 GDS     := build/layout/mambra_core.gds
 MERGED  := build/extracted/mambra_core.merged.spice
+LDO_GDS    := build/layout/mambra_ldo.gds
+LDO_LVS    := build/layout/mambra_ldo.lvs.spice
+LDO_MERGED := build/extracted/mambra_ldo.merged.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -17,13 +20,13 @@ export KLAYOUT_PATH
 all: check
 
 help:
-	@echo "make check          pytest, core layout and own rules, pending list, signoff run"
+	@echo "make check          pytest, layouts and own rules, pending list, signoff run"
 	@echo "make sim BENCH=startup CORNER=tt   one bench at one corner"
 	@echo "make test           pytest alone"
-	@echo "make layout         draw the core, build/layout/mambra_core.gds"
-	@echo "make layout-png     picture of the core layout for the documents"
-	@echo "make extract        Magic extraction of the core, fingers merged, for the whole-circuit benches"
-	@echo "make rules          own LU.b and wide-metal measurement on the core GDS"
+	@echo "make layout         draw the core and the pre-regulator, build/layout/*.gds"
+	@echo "make layout-png     pictures of both layouts for the documents"
+	@echo "make extract        Magic extraction of both blocks, fingers merged, for the whole-circuit benches"
+	@echo "make rules          own LU.b and wide-metal measurement on both GDS files"
 	@echo "make npn-pair       npn pair against temperature at three corners (record)"
 	@echo "make ramp-1us       1 us supply ramp at ss_cold and ff_hot (record)"
 	@echo "make ramp-1ms       1 ms supply ramp at ss_cold, settling and restart peak (record)"
@@ -58,24 +61,32 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# core layout from the kit PCells; the PCell import writes module copies to TMPDIR
+# Layouts from the kit PCells; the PCell import writes module copies to TMPDIR.
+# The pre-regulator's LVS netlist is its schematic without the wire loads,
+# which stay in the schematic as long as the whole circuit simulates it.
 layout:
 	@mkdir -p build/tmp
 	TMPDIR=$(CURDIR)/build/tmp $(PYTHON) layout/mambra_core.py $(GDS)
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON) layout/mambra_ldo.py $(LDO_GDS)
+	grep -v cparasitic design/mambra_ldo.spice > $(LDO_LVS)
 
 layout-png: layout
 	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/plot.py -rd gds=$(GDS) -rd png=doc/mambra_core_layout.png
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/plot.py -rd gds=$(LDO_GDS) -rd png=doc/mambra_ldo_layout.png
 
-# Magic's extraction of the drawn core (signoff extract, with its LVS match),
-# and the same netlist with its parallel MOS fingers merged, which
+# Magic's extraction of the drawn blocks (signoff extract, with its LVS match),
+# and the same netlists with their parallel MOS fingers merged, which
 # signoff/mambra.toml simulates in every whole-circuit bench
 extract: layout
 	signoff extract signoff/mambra_core.toml mambra_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/mambra_core.spice $(MERGED)
+	signoff extract signoff/mambra_ldo.toml mambra_ldo
+	$(PYTHON) layout/merge_fingers.py build/extracted/mambra_ldo.spice $(LDO_MERGED)
 
-# project measurement of LU.b and wide-metal spacing on the core
+# project measurement of LU.b and wide-metal spacing on both blocks
 rules:
 	$(PYTHON) layout/rules.py $(GDS)
+	$(PYTHON) layout/rules.py $(LDO_GDS)
 
 # one bench at one corner while designing
 sim: extract

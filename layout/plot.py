@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# plot.py  PNG view of the core layout
+# plot.py  PNG view of a block layout
 # ------------------------------------------------------------------------------
 # Run with klayout -zz -r layout/plot.py -rd gds=... -rd png=...
 import os
@@ -21,5 +21,9 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image_with_options(png, 800, 1300, 0, 0, 0, pya.DBox(), False)
+
+# 800 pixels wide, as tall as the block's outline asks
+box = view.active_cellview().cell.dbbox()
+height = max(400, round(800 * box.height() / box.width() * 1.05))
+view.save_image_with_options(png, 800, height, 0, 0, 0, pya.DBox(), False)
 print(f"{png}: written from {gds}")
