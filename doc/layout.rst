@@ -1,10 +1,10 @@
 ..
    ----------------------------------------------------------------------------
-   layout.rst  floorplan and checks of the drawn core
+   layout.rst  floorplans and checks of the drawn blocks
    ----------------------------------------------------------------------------
 
 ==========================
-Mambra core layout
+Mambra layout
 ==========================
 
 1 Floorplan
@@ -99,3 +99,61 @@ Wiring capacitance          15.0 pF over all nets, extracted by Magic
 The schematic of the core carries no wire loads, because LVS refuses the
 kit's cparasitic element as ideal. The picture of the layout in the doc
 folder is generated from the GDS by ``make layout-png``.
+
+5 Pre-regulator
+===============
+
+The pre-regulator (cell mambra_ldo) is drawn by a second script in the same
+way, from the kit's sg13_hv PCells, with the rows, channels, trunks and tie
+strips of sections 2 and 3. It measures 408.8 um by 349.3 um. Two rows of MIM
+devices take nearly half of that area, most of it for the 67.5 pF output
+capacitor. The matched groups are placed as listed in the next table.
+
+==================  ===========================================================
+Group               Placement
+==================  ===========================================================
+Input pair          XM1 and XM2 as four units each (two 5 um fingers) in the
+                    order ABBA BAAB, every unit in an n-well of its own with an
+                    ntap on its source, a dummy unit on vdd at each end
+Source resistors    XRS1 and XRS2 as ten 61 um units each in ABBA order,
+                    below the pair, a dummy at each end
+Fold sinks          XM3 and XM4 as two 4.5 um units each in ABBA order,
+                    dummies at the ends
+Mirror load         XM7 and XM8 as two 1 um units each in ABBA order, dummies
+                    at the ends
+Divider             XRD1 to XRD5 as four 60 um units each, in the order
+                    1 2 3 4 5 5 4 3 2 1 twice, dummies at the ends
+Other resistors     XRFL as 30 units of 64.1 um, XRL as 8 units of 60 um, XRZ
+                    as 20 units of 59 um in an n-well on vdd with an ntap at
+                    each end, dummies at the ends of every group
+Capacitors          XCO1 to XCO8 at 75 um by 75 um (5625 um2, the largest MIM
+                    device that the kit allows), XCC and XCFL beside them
+==================  ===========================================================
+
+Every long resistor is a chain of straight units of one rppd PCell with no
+bend. The schematic keeps each resistor as one instance, because LVS merges
+the series units and compares their summed length.
+
+The results of ``signoff run signoff/mambra_ldo.toml`` and ``make rules`` on
+the drawn pre-regulator are listed in the next table. The block alone is fed
+from the corner supply, with vref_ldo at 1.0 V through 380 kOhm and 5 pF, vbp
+from a diode-connected sg13_hv PMOS at 1 uA, bias_ok at vdd, and 18 uA with
+2 pF on vreg (testbench ldo_alone).
+
+==========================  ===================================================
+Check                       Result
+==========================  ===================================================
+DRC (kit KLayout deck)      no errors
+LVS (Magic and netgen)      matches
+LU.b, wide-metal spacing    no violations
+Planted fault               the divider chain left open at its bottom end,
+                            caught by LVS
+VREG of the block alone     1.2498 V (tt), 1.2499 V (ss_cold), 1.2497 V
+                            (ff_hot), limits 1.1 to 1.4 V
+VREG change, 10 to 30 uA    below 0.001 mV at every corner
+Wiring capacitance          3.0 pF over all nets, extracted by Magic
+==========================  ===================================================
+
+The whole circuit still simulates the schematic of the pre-regulator, with its
+wire loads. LVS therefore compares the layout with a copy of the schematic
+that ``make layout`` writes without the cparasitic elements.

@@ -380,8 +380,8 @@ for row, (down, up) in zip(placed, channels):
         pin_y[(-1.5, row["tie"])] = row_y + bottom + 0.5
         square("Via1", x0 - 1.5, row_y + bottom + 0.5, VIA)
 
-    # One oxide outline over the devices of a row keeps the gate contacts inside it.
-    # It stays off the tie strips, because the deck takes no tap under it for a well tie.
+    # The NMOS PCell's thick-oxide outline ends 0.1 um above the gate strap drawn
+    # below it, so one outline covers the devices of the whole row.
     if row["body"] in ("nmos", "pmos"):
         box("ThickGateOx", x0 - 0.3, row_y + row["bottom"] + 0.05,
             x0 + row["length"] + 0.3, row_y + row["device_top"] + 0.3)

@@ -161,6 +161,10 @@ floorplan.
 
 ![mambra_core layout](doc/mambra_core_layout.png)
 
+The pre-regulator is drawn as well (408.8 by 349.3 um, `signoff run
+signoff/mambra_ldo.toml`), and its floorplan is in section 5 of the layout
+notes. The whole-circuit benches still simulate its schematic.
+
 ### 2.1 Trim procedure
 
 The trim is set in production test at 27 C and 3.3 V. VREF is read at codes 8
@@ -307,7 +311,7 @@ make check                          # pytest, layout, own rules, extraction, pen
 
 The last line that `make check` prints is the sign-off verdict. `.ci/run`
 installs make and then runs `make check`. `make help` lists the other
-targets: one bench at one corner, the core layout and its picture, the
+targets: one bench at one corner, the layouts and their pictures, the
 project's rule script, the records kept in `doc/records/` (npn pair, 1 us
 supply ramp, the crossings of the ranges from `benches/crossings.toml`, the
 trim yield on the model, and the full sweeps of the slope trim), the nominal
@@ -326,7 +330,7 @@ The project is laid out as shown in the next table.
 | benches/    | ngspice decks of the benches, crossings configuration       |
 | mambra/     | trim and slope trim procedures, nominal shape of the slope trim, box-method TC, loop-gain and command benches, trim yield |
 | model/      | Verilog-A model and its fit                                 |
-| layout/     | core layout script, its picture, LU.b and wide-metal rules, finger merge of the extraction |
+| layout/     | core and pre-regulator layout scripts and their kit helpers, pictures, LU.b and wide-metal rules, finger merge of the extraction |
 | signoff/    | configuration, locked limits and the pending list           |
 | tests/      | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/        | datasheet and its curves, design and layout notes, design review, failure notes, run records, results and curve generators |
