@@ -114,7 +114,7 @@ Group               Placement
 ==================  ===========================================================
 Input pair          XM1 and XM2 as four units each (two 5 um fingers) in the
                     order ABBA BAAB, every unit in an n-well of its own with an
-                    ntap on its source, a dummy unit on vdd at each end
+                    ntap on its source, a dummy unit on vss at each end
 Source resistors    XRS1 and XRS2 as ten 61 um units each in ABBA order,
                     below the pair, a dummy at each end
 Fold sinks          XM3 and XM4 as two 4.5 um units each in ABBA order,
@@ -133,6 +133,13 @@ Capacitors          XCO1 to XCO8 at 75 um by 75 um (5625 um2, the largest MIM
 Every long resistor is a chain of straight units of one rppd PCell with no
 bend. The schematic keeps each resistor as one instance, because LVS merges
 the series units and compares their summed length.
+
+Trunks and tracks follow a fixed order. The loop input fb comes first, then
+vss, the filtered reference vrf, the pair's tail, sources and drains, and
+vreg. Nets that follow vdd (o1, pgate, vbp, bias_ok) come last, next to vdd.
+In port-first order fb and the fold node f1 lay beside vdd with 21 fF and
+18 fF to it, and the whole circuit lost about 5 dB of supply rejection near
+250 kHz. The pair's dummies sit on vss for the same reason.
 
 The results of ``signoff run signoff/mambra_ldo.toml`` and ``make rules`` on
 the drawn pre-regulator are listed in the next table. The block alone is fed

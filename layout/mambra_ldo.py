@@ -203,12 +203,14 @@ resistor_row = filter_group + source_group + divider_group + replica_group + zer
 # ------------------------------------------------------------------------------
 # Input pair: ABBA BAAB, each unit in a well on its own source
 # ------------------------------------------------------------------------------
+# The dummies and their wells sit on vss, so that no vdd track runs beside
+# the pair's sources, drains and gates.
 def pair_unit(name):
     if name == "XM1":
         return well_pmos(5.0, 4.0, 2, "f1", "vrf", "s1")
     if name == "XM2":
         return well_pmos(5.0, 4.0, 2, "f2", "fb", "s2")
-    return well_pmos(5.0, 4.0, 2, "vdd", "vdd", "vdd")
+    return well_pmos(5.0, 4.0, 2, "vss", "vss", "vss")
 
 
 pair_row = [pair_unit(name) for name in
@@ -310,7 +312,17 @@ seen = defaultdict(int)
 for down, up in channels:
     for net in set(down) | set(up):
         seen[net] += 1
-trunk_nets = PORTS + sorted(net for net, count in seen.items() if count > 1 and net not in PORTS)
+
+# Trunks and the tracks of every channel follow this order. The loop input fb
+# and the fold node f1 lay beside vdd in port-first order, and their 21 fF and
+# 18 fF to vdd took 5 dB of supply rejection near 250 kHz. Sensitive nets now
+# come first, shielded by vss, and nets that follow vdd come last.
+FIRST = ["fb", "vss", "vrf", "tail", "s1", "s2", "f1", "f2", "vreg"]
+LAST = ["nz", "o1", "d1", "pgate", "vbp", "bias_ok", "vdd"]
+trunk_nets = sorted(set(PORTS) | {net for net, count in seen.items() if count > 1})
+trunk_nets = ([net for net in FIRST if net in trunk_nets]
+              + [net for net in trunk_nets if net not in FIRST + LAST]
+              + [net for net in LAST if net in trunk_nets])
 trunk_x = {net: i * TRUNK_PITCH for i, net in enumerate(trunk_nets)}
 origin_x = len(trunk_nets) * TRUNK_PITCH + TRUNK_MARGIN
 
