@@ -139,7 +139,12 @@ vss, the filtered reference vrf, the pair's tail, sources and drains, and
 vreg. Nets that follow vdd (o1, pgate, vbp, bias_ok) come last, next to vdd.
 In port-first order fb and the fold node f1 lay beside vdd with 21 fF and
 18 fF to it, and the whole circuit lost about 5 dB of supply rejection near
-250 kHz. The pair's dummies sit on vss for the same reason.
+250 kHz. The pair's dummies sit on vss for the same reason. With this order
+the psrr testbench at tt gives a band minimum of 59.2 dB (at 316 kHz) with the
+extracted pre-regulator, against 61.4 dB with its schematic, and 68.5 dB
+against 61.9 dB at 100 kHz. These runs gave mambra_ldo its layout and
+extracted netlist in a copy of the main configuration, which itself still
+simulates the schematic.
 
 The results of ``signoff run signoff/mambra_ldo.toml`` and ``make rules`` on
 the drawn pre-regulator are listed in the next table. The block alone is fed
