@@ -13,7 +13,7 @@ OUTPUT = output_path(globals(), "build/layout/mambra_ldo.gds")
 PORTS = ["vdd", "vss", "vref_ldo", "vbp", "bias_ok", "vreg"]
 
 # ------------------------------------------------------------------------------
-# Resistor units, um (width, unit length, units), as in the schematic
+# Resistor units (length in um, count) and MIM sides, as in the schematic
 # ------------------------------------------------------------------------------
 R_WIDTH     = 0.5
 RFL_UNIT    = (64.1, 30)
@@ -197,7 +197,7 @@ zero_group += chain("o1", "nz", "rz", RZ_UNIT, "vdd")
 zero_group += [dummy_r("vdd"), well_tap("vdd", RZ_UNIT[0])]
 zero_group[-2].gap = 1.0
 
-# the source resistors stand below the middle of the input pair
+# the source resistors stand below the input pair
 resistor_row = filter_group + source_group + divider_group + replica_group + zero_group
 
 # ------------------------------------------------------------------------------
@@ -313,10 +313,10 @@ for down, up in channels:
     for net in set(down) | set(up):
         seen[net] += 1
 
-# Trunks and the tracks of every channel follow this order. The loop input fb
-# and the fold node f1 lay beside vdd in port-first order, and their 21 fF and
-# 18 fF to vdd took 5 dB of supply rejection near 250 kHz. Sensitive nets now
-# come first, shielded by vss, and nets that follow vdd come last.
+# Trunks and the tracks of every channel follow this order: sensitive nets
+# first, shielded by vss, and nets that follow vdd last. In port-first order fb
+# and f1 lay beside vdd with 21 fF and 18 fF to it, which cost about 5 dB of
+# supply rejection near 250 kHz.
 FIRST = ["fb", "vss", "vrf", "tail", "s1", "s2", "f1", "f2", "vreg"]
 LAST = ["nz", "o1", "d1", "pgate", "vbp", "bias_ok", "vdd"]
 trunk_nets = sorted(set(PORTS) | {net for net, count in seen.items() if count > 1})
