@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import os
 import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from .netlist import set_header
@@ -10,6 +11,9 @@ from .netlist import set_header
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_INCLUDES = ("design/mambra.spice",)
 OPTIONS = ".option method=gear reltol=1e-4"
+# Independent runs of one bench go to at most this many ngspice processes
+# at once, each on one thread.
+WORKERS = 2
 
 
 class BenchError(RuntimeError):
@@ -45,6 +49,24 @@ def deck(title, header, cells, body, temp=None, vdd=None):
     parts += [(ROOT / path).read_text() for path in DESIGN_INCLUDES]
     parts += [OPTIONS, body, ".end"]
     return "\n".join(parts) + "\n"
+
+
+def in_parallel(function, jobs, workers=WORKERS):
+    """function(*job) for every job, at most workers at a time, results in job order.
+
+    The first failure cancels the runs not yet started and is raised once the
+    running ones have ended.
+    """
+    jobs = list(jobs)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *job) for job in jobs]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [future for future in futures if future in done and future.exception() is not None]
+        if failed:
+            for future in futures:
+                future.cancel()
+            raise failed[0].exception()
+        return [future.result() for future in futures]
 
 
 def report(figures):

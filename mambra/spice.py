@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -25,7 +26,17 @@ def write_spiceinit(folder, osdi=()):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", POWER_UP_OP]
     lines += [f"osdi {kit / name}" for name in OSDI]
     lines += [f"osdi {Path(path).resolve()}" for path in osdi]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+
+    # Runs of one folder may start in parallel, and ngspice must never read a
+    # half-written file, so an unchanged file is left alone and a new one is
+    # moved into place whole.
+    target = Path(folder) / ".spiceinit"
+    if target.is_file() and target.read_text() == text:
+        return
+    spare = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(text)
+    os.replace(spare, target)
 
 
 def run(deck_text, folder, name, timeout=1800, osdi=()):
