@@ -31,57 +31,28 @@ rslope2 spin2 slope2 1k
 
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 slope0 slope1 slope2 vref mambra
 
-* one core resistor unit on its own, against a plain resistor of its value
-* The kit's rppd is a Verilog-A device, and a model without its noise
-* statement would leave the resistors silent.
-iunit   0      nunit  dc 1u ac 1
-xrunit  nunit  0      0      rppd  w=1u l=10.5u b=0
-iplain  0      nplain dc 0 ac 1
-rplain  nplain 0      2.78k
-
 .option method=gear reltol=1e-4
 
 .control
 op
 let started = v(vref)
-set started_v = $&started
-let unit_ohm = v(nunit) / 1u
-alter rplain = unit_ohm
+echo "vref_noise_op_v = $&started"
 
 * ngspice has no noise analysis under KLU, which the operating point used
 option sparse
 
-* Each noise analysis solves its operating point again, and Newton misses it.
+* The noise analysis solves its operating point again, and Newton misses it.
 * Skipping gmin and source stepping sends it straight to the power-up transient;
-* under Sparse the stepping alone took minutes for each analysis.
+* under Sparse the stepping alone took minutes.
 option gminsteps=0 srcsteps=0
 
-* integrated noise, 0.1 to 10 Hz and 10 Hz to 100 kHz
-noise v(vref) vsupply dec 20 0.1 10
-let noise_lf_uv = onoise_total * 1e6
-set lowband = $&noise_lf_uv
-noise v(vref) vsupply dec 20 10 100k
-let noise_band_uv = onoise_total * 1e6
-set band = $&noise_band_uv
-
-* spot density at 1 kHz
-noise v(vref) vsupply lin 1 1k 1k
-let noise_1k_nv = onoise_spectrum * 1e9
-set spot = $&noise_1k_nv
-
-* the lone unit against 4kTR, from the plain resistor of the same value
-noise v(nunit) iunit lin 1 1k 1k
-let unit_nv = onoise_spectrum * 1e9
-set unit = $&unit_nv
-noise v(nplain) iplain lin 1 1k 1k
-let plain_nv = onoise_spectrum * 1e9
-let rppd_noise_ratio = $unit / plain_nv
-
-echo "vref_noise_op_v = $started_v"
-echo "noise_lf_uv = $lowband"
-echo "noise_band_uv = $band"
-echo "noise_1k_nv = $spot"
-echo "rppd_unit_nv = $unit"
-echo "rppd_noise_ratio = $&rppd_noise_ratio"
+* One sweep serves both bands and the 1 kHz spot, because every noise analysis
+* costs a power-up. The bands are summed from its spectrum by the bench's post
+* script, with ngspice's own power-law rule between points.
+noise v(vref) vsupply dec 20 0.1 100k
+let noise_total_uv = onoise_total * 1e6
+echo "noise_total_uv = $&noise_total_uv"
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

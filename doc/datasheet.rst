@@ -124,11 +124,13 @@ The noise figures come from ``signoff sim signoff/mambra.toml noise`` on this
 revision (the clean-clone run's noise bench ran past signoff's time limit
 before its deck skipped gmin and source stepping). The TC-above-35 ppm/C
 figure is from ``make trim-yield`` on the previous revision and was not run
-again. The noise bench also checks that the kit's rppd resistors make noise:
-one core unit gives 1.00 times the noise of a plain resistor of its value at
-every corner. The sources of the output noise are not broken down here,
-because ngspice's per-device noise summary gave implausible values for the
-kit's Verilog-A devices (every rppd unit alike, wherever it sits).
+again. The noise bench takes both bands and the 1 kHz density from one sweep
+of 0.1 Hz to 100 kHz. A bench of its own (rppd_noise) checks that the kit's
+rppd resistors make noise: one core unit gives 1.00 times the noise of a
+plain resistor of its value at every corner. The sources of the output
+noise are not broken down here, because ngspice's per-device noise summary
+gave implausible values for the kit's Verilog-A devices (every rppd unit
+alike, wherever it sits).
 
 On a supply dip the bias-ready detector returns to hold below its re-hold
 level, discharges vref_ldo and pre-biases the pre-regulator, so the restart
