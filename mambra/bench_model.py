@@ -21,6 +21,11 @@ LOAD_F = 2e-12
 MODEL_SOURCE = bench.ROOT / "model" / "mambra.va"
 FIT_SOURCE = bench.ROOT / "model" / "fit.py"
 STARTED = [".control", "op", "let started = v(vref)", 'echo "RESULT started $&started"']
+# An AC analysis solves its operating point again, which for the whole circuit
+# means another power-up transient, so the started check reads the analysis's
+# own operating point (keepopinfo) in place of a separate op.
+AC_STARTED = [".option keepopinfo", ".control", AC_SWEEP, "setplot op1", "let started = v(vref)",
+              'echo "RESULT started $&started"', "setplot ac1"]
 
 
 def load_fit():
@@ -88,13 +93,18 @@ def supply_blocks(setup):
     The blocks are placed as in mambra, with an ammeter between the bias output
     and the core's iota diodes.
     """
-    lines = blocks(TRIM_VDD, 0, setup["vdig"]) + STARTED
+    # Each sweep's first point is a whole-circuit operating point of its own, so
+    # the core's running state is checked on every point instead of a separate op.
+    lines = blocks(TRIM_VDD, 0, setup["vdig"]) + [".control"]
     probes = {"vref": "v(vref)", "iota": "i(viota)", "vreg": "v(vreg)"}
     lines += sweep_lines("blocks_", probes) + [".endc"]
     text = bench.deck("Mambra bias and pre-regulator for the model", setup["header"], setup["cells"],
                       "\n".join(lines), temp=SWEEP_START, vdd=TRIM_VDD)
-    results = started_run(text, setup["folder"], "supply_blocks", "supply blocks")
-    return sweep_points(results, "blocks_", probes)
+    points = sweep_points(spice.run(text, setup["folder"], "supply_blocks"), "blocks_", probes)
+    stopped = [temp for temp in sorted(points) if points[temp]["vref"] < RUNNING_VREF]
+    if stopped:
+        raise bench.BenchError(f"supply blocks: core not started at {stopped} C")
+    return points
 
 
 def core_ripple(setup):
@@ -115,12 +125,8 @@ def core_ripple(setup):
 
 def supply_ripple(setup):
     """Bias and pre-regulator at the corner, loaded by the core: VREG and iota over ripple on vdd."""
-    lines = blocks(setup["vdd"], 1, setup["vdig"]) + STARTED + [
-        AC_SWEEP,
-        *ac_lines("ldo", "v(vreg)", "v(vdd)"),
-        *ac_lines("bias", "i(viota)", "v(vdd)"),
-        ".endc",
-    ]
+    lines = blocks(setup["vdd"], 1, setup["vdig"]) + [*AC_STARTED, *ac_lines("ldo", "v(vreg)", "v(vdd)"),
+                                                      *ac_lines("bias", "i(viota)", "v(vdd)"), ".endc"]
     text = bench.deck("Mambra bias and pre-regulator ripple", setup["header"], setup["cells"], "\n".join(lines))
     results = started_run(text, setup["folder"], "supply_ripple", "supply ripple run")
     return ac_points(results, "ldo"), ac_points(results, "bias")
@@ -154,8 +160,8 @@ def ac_points(results, name):
 
 def circuit_rejection(setup):
     """Whole circuit at the corner, ripple on vdd: VREF over VDD."""
-    state = power_up_state(setup, trim.CODE_NOMINAL)
-    lines = seed_lines(state) + STARTED + [AC_SWEEP] + ac_lines("chip", "v(vref)", "v(supply)") + [".endc"]
+    state = power_up_state(setup, trim.CODE_NOMINAL, name="power_up_rejection")
+    lines = seed_lines(state) + AC_STARTED + ac_lines("chip", "v(vref)", "v(supply)") + [".endc"]
     body = dut(setup["vdd"], trim.CODE_NOMINAL, setup["vdig"], vdd_ac=1) + "\n".join(lines)
     text = bench.deck("Mambra supply rejection for the model", setup["header"], setup["cells"], body)
     results = started_run(text, setup["folder"], "rejection", "rejection run")
@@ -224,11 +230,8 @@ def rejection_db(points, frequency):
 # ------------------------------------------------------------------------------
 # Fit, model and circuit
 # ------------------------------------------------------------------------------
-def main():
-    setup = bench.corner()
-    fit = load_fit()
-
-    # core alone: three codes, then the bias current and the rail moved
+def core_runs(setup):
+    """Core alone: three codes, the bias current and the rail moved, and the ripple runs."""
     vref_by_code, pwl = {}, []
     for code in FIT_CODES:
         _, points = core_alone(setup, code)
@@ -242,17 +245,40 @@ def main():
     _, more_rail = core_alone(setup, trim.CODE_NOMINAL, rail=CORE_RAIL_V + RAIL_STEP_V, name="core_rail")
     kiota = [(t, (more_bias[t]["vref"] - nominal[t]) / BIAS_STEP_A) for t in sorted(nominal)]
     krail = [(t, (more_rail[t]["vref"] - nominal[t]) / RAIL_STEP_V) for t in sorted(nominal)]
+    rail_points, iota_points = core_ripple(setup)
+    return vref_by_code, pwl, kiota, krail, rail_points, iota_points
 
-    # bias and pre-regulator, as the chip feeds the core
-    supply = supply_blocks(setup)
+
+def trimmed_circuit(setup):
+    """Whole circuit at 27 C and 3.3 V: the trim code picked, and VREF over temperature at it and at code 16."""
+    nominal = trim_state(setup, trim.CODE_NOMINAL)
+    readings = read_codes(setup, nominal)
+    code_a, code_b = READ_CODES
+    code, _, _ = trim.pick_code(code_a, readings[f"vref_{code_a}"], code_b, readings[f"vref_{code_b}"])
+    sweeps = {}
+    for use in sorted({trim.CODE_NOMINAL, code}):
+        state = nominal if use == trim.CODE_NOMINAL else None
+        _, temps, vref, _, _ = trimmed_sweep(setup, use, sweep_vdd=TRIM_VDD, state=state)
+        sweeps[use] = (temps, vref)
+    return code, sweeps
+
+
+def main():
+    setup = bench.corner()
+    fit = load_fit()
+
+    # The circuit runs share no result, so they go in parallel, longest first.
+    # Their files are apart: the rejection run's power-up has a name of its own.
+    jobs = (supply_blocks, supply_ripple, trimmed_circuit, circuit_rejection, core_runs)
+    supply, (ldo_points, bias_points), trimmed, chip_points, core_alone_runs = bench.in_parallel(
+        lambda job: job(setup), [(job,) for job in jobs])
+    code, sweeps = trimmed
+    vref_by_code, pwl, kiota, krail, rail_points, iota_points = core_alone_runs
+
+    # bias and pre-regulator as the chip feeds the core, and supply ripple through both paths
     iota = [(t, supply[t]["iota"]) for t in sorted(supply)]
     vreg = [(t, supply[t]["vreg"]) for t in sorted(supply)]
-
-    # supply ripple: pre-regulator times core, and bias current times core
-    ldo_points, bias_points = supply_ripple(setup)
-    rail_points, iota_points = core_ripple(setup)
     through_bias = [(f, bias * core) for (f, bias), (_, core) in zip(bias_points, iota_points)]
-    chip_points = circuit_rejection(setup)
 
     params = fit.fit_core(vref_by_code, pwl)
     params.update(fit.fit_bias_terms(iota, vreg, kiota, krail, CORE_BIAS_A, CORE_RAIL_V))
@@ -260,14 +286,8 @@ def main():
 
     # model against the whole circuit at code 16 and at the trimmed code
     osdi = compile_model(setup["folder"])
-    nominal = trim_state(setup, trim.CODE_NOMINAL)
-    readings = read_codes(setup, nominal)
-    code_a, code_b = READ_CODES
-    code, _, _ = trim.pick_code(code_a, readings[f"vref_{code_a}"], code_b, readings[f"vref_{code_b}"])
     errors = []
-    for use in sorted({trim.CODE_NOMINAL, code}):
-        state = nominal if use == trim.CODE_NOMINAL else None
-        _, temps, vref, _, _ = trimmed_sweep(setup, use, sweep_vdd=TRIM_VDD, state=state)
+    for use, (temps, vref) in sorted(sweeps.items()):
         model = model_sweep(setup, osdi, params, use)
         missing = [temp for temp in temps if temp not in model]
         if missing:

@@ -99,16 +99,18 @@ def dut(vdd, code, vdig, vdd_ac=0, ramp_us=None, slope=SLOPE_DEFAULT):
     return "\n".join(lines)
 
 
-def power_up_state(setup, code, vdd=None, temp=None):
+def power_up_state(setup, code, vdd=None, temp=None, name=None):
     """Every node voltage at the end of a 10 us supply ramp, to seed the DC and AC runs.
 
     Each analysis of ngspice starts its operating point afresh, and gmin stepping
     from a cold start can settle in a zero-current state. Seeding every node from
-    a power-up at the same corner and code keeps it in the running state.
+    a power-up at the same corner and code keeps it in the running state. name
+    sets the run's files, for runs of one folder that go in parallel.
     """
     vdd = setup["vdd"] if vdd is None else vdd
+    base = name or f"power_up_code{code}"
     for analysis, suffix in ((POWER_UP, ""), (POWER_UP_RETRY, "_retry")):
-        name = f"power_up_code{code}{suffix}"
+        name = f"{base}{suffix}"
         raw = f"{name}.raw"
         # the state is written before the reading is made, so that it holds circuit
         # nodes alone: KLU aborts the run on a nodeset of a name that is no node
