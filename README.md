@@ -139,9 +139,9 @@ is the extracted netlist, and the bias and the pre-regulator are schematics.
 The table comes from the clean-clone run of `.ci/run` on the revision with
 the supply-dip detector, the tail bias and the slope bank. In that run the
 noise bench ran past signoff's 30-minute limit, so rppd_noise reads "not
-measured"; with gmin and source stepping skipped in its deck (the present
-benches/noise.sp) it gives 1.002, 1.002 and 1.001 at tt, ss_cold and
-ff_hot in `signoff sim signoff/mambra.toml noise`. Three rows on the mismatch samples
+measured". The row now has a bench of its own (benches/rppd_noise.sp), and
+`signoff sim signoff/mambra.toml rppd_noise` gives 1.002, 1.002 and 1.001 at
+tt, ss_cold and ff_hot. Three rows on the mismatch samples
 are open in `signoff/pending`: after the 27 C trim the worst sample reaches
 34.9, 36.5 and 35.0 ppm/C at tt, ss_cold and ff_hot (tc_samples), while
 after the hot trim every sample meets 30 ppm/C (tc_both_samples), and two
