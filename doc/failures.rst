@@ -181,6 +181,57 @@ Fix
   benches take no seeds and solve with KLU, so every injection's operating
   point is the power-up transient, at every corner.
 
+1.12 CI past its 30-minute aim
+------------------------------
+
+Symptom
+  A clean-clone CI run took about 39 minutes of wall time on 8 cores against
+  an aim of 30, and 188 minutes of CPU went to the spec phase. The core loop
+  bench took 11 to 13 minutes a corner, the noise bench up to 14 minutes
+  (tt) and the model bench 3.5 to 5 minutes, each as one process.
+
+Cause
+  Every whole-circuit operating point is the 210 us power-up transient
+  (section 1.11), and ngspice solves one for every analysis: an AC or noise
+  analysis cannot reuse the operating point before it, because its sweep
+  overwrites the solution vector. The loop decks ran an op for the started
+  check and then the AC analysis, so each of the twelve injections of the
+  core loop bench cost two power-ups, one after another. The noise deck ran
+  five noise analyses, two of them on the lone rppd unit, and each solved the
+  whole circuit again under Sparse, about two minutes at tt.
+
+Fix
+  keepopinfo keeps each AC analysis's own operating point, and the started
+  check reads it, so an injection costs one power-up. Both injections of a
+  loop share a deck, and the six decks of the core loop bench run two at a
+  time. The noise deck runs one sweep from 0.1 Hz to 100 kHz, and its post
+  script sums both bands from the spectrum with ngspice's own power-law rule
+  and checks them against the sweep's total. The rppd unit has a bench of
+  its own (rppd_noise), which takes under a second, so the noise bench has no
+  row left and runs in ``make datasheet`` only. The model bench runs its
+  circuit runs two at a time, and its AC runs read their own operating point.
+
+  Every figure of the four benches is unchanged at tt, ss_cold and ff_hot,
+  except the 10 Hz to 100 kHz noise (0.01% higher) and two fitted VREG terms
+  of the model at ss_cold (0.05%), whose supply sweep moved by 1 to 2 uV
+  without the op before it. The times of single runs on a shared machine are
+  given in the next table in seconds. A single process has equal wall and CPU
+  time, and the core loop and model benches, which now run two processes,
+  are given as wall time and CPU time.
+
+  ==========  ======  =========  =========  =========
+  Bench       Run     tt         ss_cold    ff_hot
+  ==========  ======  =========  =========  =========
+  core_loop   before  701        707        662
+  core_loop   after   181 / 350  193 / 375  189 / 363
+  noise       before  836        221        203
+  noise       after   199        70         68
+  model       before  206        230        293
+  model       after   89 / 163   90 / 166   117 / 193
+  ldo_loop    before  120        not run    124
+  ldo_loop    after   66         not run    62
+  ==========  ======  =========  =========  =========
+
 2 Core
 ======
 
