@@ -75,7 +75,8 @@ XMP   vreg     pgate    vdd   vdd   sg13_hv_pmos w=8u   l=4u   ng=1 as=2.72p  ad
 
 * feedback divider
 XRD1  vreg     fb       vss         rppd         w=0.5u l=240u b=0                                          $ 5 x 123.5k, 2.0 uA
-XRD2  fb       nd2      vss         rppd         w=0.5u l=240u b=0
+XRD2A fb       ntap     vss         rppd         w=0.5u l=20u  b=0                                          $ 10.4k, tap at 0.783 VREG
+XRD2B ntap     nd2      vss         rppd         w=0.5u l=220u b=0                                          $ 114k
 XRD3  nd2      nd3      vss         rppd         w=0.5u l=240u b=0
 XRD4  nd3      nd4      vss         rppd         w=0.5u l=240u b=0
 XRD5  nd4      vss      vss         rppd         w=0.5u l=240u b=0
@@ -130,6 +131,23 @@ XMH6  pgate    hold     rp    vss   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p  ad
 XMV1  vreg     hold     vss   vss   sg13_hv_nmos w=4u   l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 *-------------------------------------------------------------------------------
+* Overvoltage sink
+*-------------------------------------------------------------------------------
+
+* The core drops several times its running current within a microsecond when VREG reaches
+* its headroom, faster than the loop can recover the wound-up pass device. Once ntap passes
+* vrf (VREG 2% above its command), the comparator's excess current is mirrored into a sink
+* on VREG and into o1, which unwinds the second stage. Below that XMOD carries no current.
+XMOT  otail    vbp      vdd   vdd   sg13_hv_pmos w=2u   l=4u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ 1 uA
+XMO1  od1      ntap     otail otail sg13_hv_pmos w=4u   l=2u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ small for speed, 2.2 mV offset (sigma)
+XMO2  ov       vrf      otail otail sg13_hv_pmos w=4u   l=2u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMO3  od1      od1      vss   vss   sg13_hv_nmos w=2u   l=2u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMO4  ov       od1      vss   vss   sg13_hv_nmos w=2u   l=2u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMOD  ov       ov       vss   vss   sg13_hv_nmos w=0.5u l=5u   ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMS   vreg     ov       vss   vss   sg13_hv_nmos w=8u   l=0.5u ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ 160 XMOD
+XMU   o1       ov       vss   vss   sg13_hv_nmos w=0.5u l=2.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ two XMOD
+
+*-------------------------------------------------------------------------------
 * Wire loads
 *-------------------------------------------------------------------------------
 
@@ -142,5 +160,8 @@ XCW9  vrf      vss                  cparasitic   c=5f
 XCW6  r9       vss                  cparasitic   c=5f
 XCW7  rp       vss                  cparasitic   c=5f
 XCW8  hold     vss                  cparasitic   c=5f
+XCW10 ntap     vss                  cparasitic   c=5f
+XCW11 otail    vss                  cparasitic   c=5f
+XCW12 ov       vss                  cparasitic   c=5f
 
 .ends
