@@ -20,7 +20,8 @@ RFL_UNIT    = (64.1, 30)
 RS_UNIT     = (61.0, 10)
 RZ_UNIT     = (59.0, 20)
 RL_UNIT     = (60.0, 8)
-RD_UNIT     = (60.0, 4)
+RD_LENGTH   = 20.0
+RD_UNITS    = [12, 1, 11, 12, 12, 12]
 DUMMY_R     = 60.0
 
 CO_SIDE     = 75.0
@@ -163,9 +164,9 @@ def chain(first, last, prefix, unit, well=None):
     return [resistor(length, *nets, well) for nets in series_nodes(first, last, prefix, count)]
 
 
-def dummy_r(well=None):
+def dummy_r(well=None, length=DUMMY_R):
     net = well or "vss"
-    return resistor(DUMMY_R, net, net, well)
+    return resistor(length, net, net, well)
 
 
 # RS1 and RS2 in ABBA order, so both centroids fall on the group's centre
@@ -176,16 +177,29 @@ for k in range(0, RS_UNIT[1], 2):
     source_group += [rs1[k], rs2[k], rs2[k + 1], rs1[k + 1]]
 source_group.append(dummy_r())
 
-# The five divider resistors mirrored twice (1 2 3 4 5 5 4 3 2 1, twice), so
-# every one of them has its centroid in the middle of the group.
-divider_nets = ["vreg", "fb", "nd2", "nd3", "nd4", "vss"]
-divider = [chain(divider_nets[k], divider_nets[k + 1], f"rd{k + 1}", RD_UNIT) for k in range(5)]
-divider_group = [dummy_r()]
+# Every divider section is a whole number of 20 um units, so the tap ratios
+# hold whatever the resistance of the unit ends. The sections are placed in
+# the mirrored order 1 2 3 4 5 5 4 3 2 1, six times, so every centroid falls
+# in the middle of the group. Position 2 takes the units of XRD2A and XRD2B,
+# XRD2A next to the centre.
+divider_nets = ["vreg", "fb", "ntap", "nd2", "nd3", "nd4", "vss"]
+divider_names = ["rd1", "rd2a", "rd2b", "rd3", "rd4", "rd5"]
+divider = []
+for k, (name, count) in enumerate(zip(divider_names, RD_UNITS)):
+    ends = divider_nets[k], divider_nets[k + 1]
+    # XRD2B has an odd unit count, so it is chained from nd2 upwards to keep
+    # nd2 on the lower side, where XRD3 meets it. nd2 has no trunk to join sides.
+    if name == "rd2b":
+        ends = ends[::-1]
+    divider.append(chain(*ends, name, (RD_LENGTH, count)))
+second = divider[2][:5] + divider[1] + divider[2][5:]
+sections = [divider[0], second] + divider[3:]
+divider_group = [dummy_r(length=RD_LENGTH)]
 taken = [0] * 5
-for k in [0, 1, 2, 3, 4, 4, 3, 2, 1, 0] * 2:
-    divider_group.append(divider[k][taken[k]])
+for k in [0, 1, 2, 3, 4, 4, 3, 2, 1, 0] * 6:
+    divider_group.append(sections[k][taken[k]])
     taken[k] += 1
-divider_group.append(dummy_r())
+divider_group.append(dummy_r(length=RD_LENGTH))
 
 filter_group = [dummy_r()] + chain("vref_ldo", "vrf", "rfl", RFL_UNIT) + [dummy_r()]
 replica_group = [dummy_r()] + chain("rp", "rq", "rl", RL_UNIT) + [dummy_r()]
@@ -216,6 +230,17 @@ def pair_unit(name):
 pair_row = [pair_unit(name) for name in
             ["dummy", "XM1", "XM2", "XM2", "XM1", "XM2", "XM1", "XM1", "XM2", "dummy"]]
 
+# overvoltage comparator beside it, ABBA in wells on otail
+def comparator_unit(name):
+    if name == "XMO1":
+        return well_pmos(2.0, 2.0, 1, "od1", "ntap", "otail")
+    if name == "XMO2":
+        return well_pmos(2.0, 2.0, 1, "ov", "vrf", "otail")
+    return well_pmos(2.0, 2.0, 1, "vss", "vss", "vss")
+
+
+pair_row += [comparator_unit(name) for name in ["dummy", "XMO1", "XMO2", "XMO2", "XMO1", "dummy"]]
+
 # ------------------------------------------------------------------------------
 # Matched pairs with dummies, ABBA
 # ------------------------------------------------------------------------------
@@ -228,6 +253,16 @@ load_row = [pmos(1.0, 24.0, 1, "vdd", "vdd"),
             pmos(1.0, 24.0, 1, "d1", "d1"), pmos(1.0, 24.0, 1, "o1", "d1"),
             pmos(1.0, 24.0, 1, "o1", "d1"), pmos(1.0, 24.0, 1, "d1", "d1"),
             pmos(1.0, 24.0, 1, "vdd", "vdd")]
+
+# Overvoltage sink: mirror ABBA, then XMOD between XMU and XMS. XMS is one
+# device of four fingers.
+sink_mirror_row = [nmos(1.0, 2.0, 1, "vss", "vss"),
+                   nmos(1.0, 2.0, 1, "od1", "od1"), nmos(1.0, 2.0, 1, "ov", "od1"),
+                   nmos(1.0, 2.0, 1, "ov", "od1"), nmos(1.0, 2.0, 1, "od1", "od1"),
+                   nmos(1.0, 2.0, 1, "vss", "vss"),
+                   nmos(0.5, 2.5, 1, "o1", "ov"),                   # XMU
+                   nmos(0.5, 5.0, 1, "ov", "ov"),                   # XMOD
+                   nmos(2.0, 0.5, 4, "vreg", "ov")]                 # XMS
 
 # ------------------------------------------------------------------------------
 # Bias, second stage, hold and pre-bias
@@ -254,6 +289,7 @@ misc_pmos = [pmos(2.0, 4.0, 1, "ncn", "vbp"),                       # XMB3
              pmos(2.0, 4.0, 1, "nbn", "vbp"),                       # XMB1
              pmos(4.0, 4.0, 2, "nb5", "vbp"),                       # XMB5
              pmos(2.0, 4.0, 2, "tail", "vbp"),                      # XM0
+             pmos(2.0, 4.0, 1, "otail", "vbp"),                     # XMOT
              pmos(1.0, 0.5, 1, "nbn", "bias_ok", "nb5"),            # XMB6
              pmos(4.0, 4.0, 4, "pgate", "o1"),                      # XM9
              pmos(4.0, 4.0, 2, "r9", "r9"),                         # XMR9
@@ -273,7 +309,7 @@ cap_rows = [caps[:5], caps[5:] + [cap(CC_SIDE, "nz", "pgate"), cap(CFL_SIDE, "vr
 ROWS = [(row, "cap", None) for row in cap_rows]
 ROWS += [(resistor_row, "res", None), (pair_row, "pair", None),
          (sink_row, "nmos", "vss"), (long_nmos, "nmos", "vss"), (small_nmos, "nmos", "vss"),
-         (load_row, "pmos", "vdd"), (misc_pmos, "pmos", "vdd")]
+         (sink_mirror_row, "nmos", "vss"), (load_row, "pmos", "vdd"), (misc_pmos, "pmos", "vdd")]
 
 # ------------------------------------------------------------------------------
 # Placement in x and channel contents
