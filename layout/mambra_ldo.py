@@ -3,11 +3,11 @@
 # mambra_ldo.py  pre-regulator layout from the SG13G2 KLayout PCells
 # ------------------------------------------------------------------------------
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import Drawing, output_path, series_nodes, um  # noqa: E402
+from kit import (Drawing, Floorplan, Part, cap, output_path, resistor, series_nodes,  # noqa: E402
+                 strips, transistor, um)
 
 OUTPUT = output_path(globals(), "build/layout/mambra_ldo.gds")
 PORTS = ["vdd", "vss", "vref_ldo", "vbp", "bias_ok", "vreg"]
@@ -32,65 +32,18 @@ CFL_SIDE    = 40.8
 # ------------------------------------------------------------------------------
 # Drawing rules, um
 # ------------------------------------------------------------------------------
-PART_GAP     = 0.5
 WELL_GAP     = 2.0
-PLATE_GAP    = 2.0
-TRACK_PITCH  = 0.6
-TRUNK_PITCH  = 0.6
-WIRE         = 0.3
-VIA          = 0.19
-CHANNEL_GAP  = 1.0
-TIE_GAP      = 1.0
-TRUNK_MARGIN = 4.0
 WELL_MARGIN  = 0.62
 
 drawing = Drawing("mambra_ldo")
-box, square, strap, pcell = drawing.box, drawing.square, drawing.strap, drawing.pcell
+box, pcell = drawing.box, drawing.pcell
 
 
 # ------------------------------------------------------------------------------
-# Parts: a PCell with its pins
+# Parts
 # ------------------------------------------------------------------------------
-# A pin is (x, y, net, side). Side "up" is wired to the channel above the row,
-# "down" to the channel below. Pins sit on Metal1 and get a Via1, except those
-# whose side ends in "m2".
-class Part:
-    def __init__(self, cell, pins, draw=None, gap=PART_GAP):
-        self.cell = cell
-        self.pins = pins
-        self.draw = draw
-        self.gap = gap
-        bbox = cell.dbbox()
-        self.left, self.right = bbox.left, bbox.right
-        self.bottom, self.top = bbox.bottom, bbox.top
-        for x, y, *_ in pins:
-            self.bottom = min(self.bottom, y - 0.2)
-            self.top = max(self.top, y + 0.2)
-
-
 def mos(kind, finger, length, fingers, nets, gate):
-    """nets: one per source/drain strip, left to right"""
-    assert len(nets) == fingers + 1
-    cell = pcell(f"{kind}mosHV", {"w": um(finger * fingers), "l": um(length), "ng": fingers})
-    pitch = length + 0.38
-    pins = [(0.15 + i * pitch, finger - 0.145, net, "up") for i, net in enumerate(nets)]
-    gate_x = 0.34 + (fingers * pitch - 0.38) / 2
-    pins.append((gate_x, -0.37, gate, "down"))
-
-    def draw(x, y):
-        for i in range(fingers + 1):
-            strip = x + 0.15 + i * pitch
-            box("Metal1", strip - 0.145, y + finger - 0.29, strip + 0.145, y + finger)
-        box("GatPoly", x + 0.34, y - 0.62, x + 0.34 + fingers * pitch - 0.38, y - 0.12)
-        square("Cont", x + gate_x, y - 0.37, 0.16)
-        square("Metal1", x + gate_x, y - 0.37, 0.36)
-    part = Part(cell, pins, draw)
-    part.bottom = min(part.bottom, -0.7)
-    return part
-
-
-def strips(source, drain, fingers):
-    return [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+    return transistor(drawing, f"{kind}mosHV", finger, length, fingers, nets, gate)
 
 
 def nmos(finger, length, fingers, drain, gate, source="vss"):
@@ -120,17 +73,6 @@ def well_pmos(finger, length, fingers, drain, gate, source):
     return part
 
 
-def resistor(length, top_net, bottom_net, well=None):
-    cell = pcell("rppd", {"w": um(R_WIDTH), "l": um(length), "b": 0, "ps": "0.18u"})
-    draw = None
-    if well:
-        # overlapping boxes merge the well of a whole group
-        def draw(x, y):
-            box("NWell", x - 0.9, y - 1.5, x + R_WIDTH + 0.9, y + length + 1.5)
-    return Part(cell, [(R_WIDTH / 2, length + 0.28, top_net, "up"),
-                       (R_WIDTH / 2, -0.28, bottom_net, "down")], draw)
-
-
 def well_tap(net, height):
     cell = pcell("ntap1", {"w": um(1.0), "l": um(height)})
 
@@ -139,34 +81,18 @@ def well_tap(net, height):
     return Part(cell, [(0.5, height - 0.5, net, "up")], draw, gap=1.0)
 
 
-def cap(side, top_net, bottom_net):
-    cell = pcell("cmim", {"w": um(side), "l": um(side)})
-    top_stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1"})
-    bottom_stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5"})
-    middle = side / 2
-
-    def draw(x, y):
-        box("TopMetal1", x + middle - 1.0, y + side - 1.0, x + middle + 1.0, y + side + 3.0)
-        drawing.place(top_stack, x + middle, y + side + 2.2)
-        box("Metal5", x + middle - 1.0, y - 0.5, x + middle + 1.0, y - 3.0)
-        drawing.place(bottom_stack, x + middle, y - 2.4)
-    part = Part(cell, [(middle, side + 2.2, top_net, "up m2"), (middle, -2.4, bottom_net, "down m2")], draw,
-                gap=PLATE_GAP)
-    part.top, part.bottom = side + 3.2, -3.4
-    return part
-
-
 # ------------------------------------------------------------------------------
 # Resistor array
 # ------------------------------------------------------------------------------
 def chain(first, last, prefix, unit, well=None):
     length, count = unit
-    return [resistor(length, *nets, well) for nets in series_nodes(first, last, prefix, count)]
+    return [resistor(drawing, R_WIDTH, length, *nets, well)
+            for nets in series_nodes(first, last, prefix, count)]
 
 
 def dummy_r(well=None, length=DUMMY_R):
     net = well or "vss"
-    return resistor(length, net, net, well)
+    return resistor(drawing, R_WIDTH, length, net, net, well)
 
 
 # RS1 and RS2 in ABBA order, so both centroids fall on the group's centre
@@ -215,31 +141,21 @@ zero_group[-2].gap = 1.0
 resistor_row = filter_group + source_group + divider_group + replica_group + zero_group
 
 # ------------------------------------------------------------------------------
-# Input pair: ABBA BAAB, each unit in a well on its own source
+# Input pair and overvoltage comparator, each unit in a well on its own source
 # ------------------------------------------------------------------------------
 # The dummies and their wells sit on vss, so that no vdd track runs beside
-# the pair's sources, drains and gates.
-def pair_unit(name):
-    if name == "XM1":
-        return well_pmos(5.0, 4.0, 2, "f1", "vrf", "s1")
-    if name == "XM2":
-        return well_pmos(5.0, 4.0, 2, "f2", "fb", "s2")
-    return well_pmos(5.0, 4.0, 2, "vss", "vss", "vss")
+# the pairs' sources, drains and gates.
+def well_pair(finger, length, fingers, devices, order):
+    """devices: name to (drain, gate, source); order: names, dummy for a dummy"""
+    devices = {**devices, "dummy": ("vss", "vss", "vss")}
+    return [well_pmos(finger, length, fingers, *devices[name]) for name in order]
 
 
-pair_row = [pair_unit(name) for name in
-            ["dummy", "XM1", "XM2", "XM2", "XM1", "XM2", "XM1", "XM1", "XM2", "dummy"]]
-
-# overvoltage comparator beside it, ABBA in wells on otail
-def comparator_unit(name):
-    if name == "XMO1":
-        return well_pmos(2.0, 2.0, 1, "od1", "ntap", "otail")
-    if name == "XMO2":
-        return well_pmos(2.0, 2.0, 1, "ov", "vrf", "otail")
-    return well_pmos(2.0, 2.0, 1, "vss", "vss", "vss")
-
-
-pair_row += [comparator_unit(name) for name in ["dummy", "XMO1", "XMO2", "XMO2", "XMO1", "dummy"]]
+# input pair ABBA BAAB, comparator ABBA on otail beside it
+pair_row = well_pair(5.0, 4.0, 2, {"XM1": ("f1", "vrf", "s1"), "XM2": ("f2", "fb", "s2")},
+                     ["dummy", "XM1", "XM2", "XM2", "XM1", "XM2", "XM1", "XM1", "XM2", "dummy"])
+pair_row += well_pair(2.0, 2.0, 1, {"XMO1": ("od1", "ntap", "otail"), "XMO2": ("ov", "vrf", "otail")},
+                      ["dummy", "XMO1", "XMO2", "XMO2", "XMO1", "dummy"])
 
 # ------------------------------------------------------------------------------
 # Matched pairs with dummies, ABBA
@@ -254,8 +170,8 @@ load_row = [pmos(1.0, 24.0, 1, "vdd", "vdd"),
             pmos(1.0, 24.0, 1, "o1", "d1"), pmos(1.0, 24.0, 1, "d1", "d1"),
             pmos(1.0, 24.0, 1, "vdd", "vdd")]
 
-# Overvoltage sink: mirror ABBA, then XMOD between XMU and XMS. XMS is one
-# device of four fingers.
+# overvoltage mirror ABBA, then XMOD between XMU and XMS
+# XMS, 160 times XMOD, is drawn as one device of four 2 um fingers.
 sink_mirror_row = [nmos(1.0, 2.0, 1, "vss", "vss"),
                    nmos(1.0, 2.0, 1, "od1", "od1"), nmos(1.0, 2.0, 1, "ov", "od1"),
                    nmos(1.0, 2.0, 1, "ov", "od1"), nmos(1.0, 2.0, 1, "od1", "od1"),
@@ -300,8 +216,8 @@ misc_pmos = [pmos(2.0, 4.0, 1, "ncn", "vbp"),                       # XMB3
              mos("p", 1.0, 0.5, 1, ["r9", "nz"], "bias_ok"),        # XMH3
              mos("p", 1.0, 0.5, 1, ["rp", "pgate"], "bias_ok")]     # XMH5
 
-caps = [cap(CO_SIDE, "vreg", "vss") for _ in range(CO_UNITS)]
-cap_rows = [caps[:5], caps[5:] + [cap(CC_SIDE, "nz", "pgate"), cap(CFL_SIDE, "vrf", "vss")]]
+caps = [cap(drawing, CO_SIDE, "vreg", "vss") for _ in range(CO_UNITS)]
+cap_rows = [caps[:5], caps[5:] + [cap(drawing, CC_SIDE, "nz", "pgate"), cap(drawing, CFL_SIDE, "vrf", "vss")]]
 
 # ------------------------------------------------------------------------------
 # Row list, bottom to top: (parts, body, tie net)
@@ -312,122 +228,20 @@ ROWS += [(resistor_row, "res", None), (pair_row, "pair", None),
          (sink_mirror_row, "nmos", "vss"), (load_row, "pmos", "vdd"), (misc_pmos, "pmos", "vdd")]
 
 # ------------------------------------------------------------------------------
-# Placement in x and channel contents
+# Trunks and drawing
 # ------------------------------------------------------------------------------
-# Every row gets a channel below and one above, with Metal3 tracks reached by
-# Metal2 from each pin. A net seen in more than one channel, and every port,
-# also gets a Metal2 trunk at the left, which each of its tracks reaches.
-placed = []
-channels = []
-for parts, body, tie in ROWS:
-    x = 0.0
-    positions = []
-    for part in parts:
-        x -= part.left
-        positions.append(x)
-        x += part.right + part.gap
-    length = x - parts[-1].gap
-    bottom = min(part.bottom for part in parts)
-    height = max(part.top for part in parts)
-    device_top = height
-    tie_box = None
-    if tie:
-        tie_box = (-2.5, height + TIE_GAP, length, height + TIE_GAP + 1.0)
-        height = tie_box[3]
-    placed.append(dict(parts=parts, positions=positions, body=body, tie=tie, tie_box=tie_box,
-                       length=length, bottom=bottom, device_top=device_top, height=height))
-    up, down = defaultdict(list), defaultdict(list)
-    for part, px in zip(parts, positions):
-        for x_pin, _, net, side in part.pins:
-            (up if side.startswith("up") else down)[net].append(px + x_pin)
-    if tie:
-        up[tie].append(-1.5)
-    channels.append((down, up))
-
-seen = defaultdict(int)
-for down, up in channels:
-    for net in set(down) | set(up):
-        seen[net] += 1
-
 # Trunks and the tracks of every channel follow this order: sensitive nets
 # first, shielded by vss, and nets that follow vdd last. In port-first order fb
 # and f1 lay beside vdd with 21 fF and 18 fF to it, which cost about 5 dB of
 # supply rejection near 250 kHz.
 FIRST = ["fb", "vss", "vrf", "tail", "s1", "s2", "f1", "f2", "vreg"]
 LAST = ["nz", "o1", "d1", "pgate", "vbp", "bias_ok", "vdd"]
-trunk_nets = sorted(set(PORTS) | {net for net, count in seen.items() if count > 1})
-trunk_nets = ([net for net in FIRST if net in trunk_nets]
-              + [net for net in trunk_nets if net not in FIRST + LAST]
-              + [net for net in LAST if net in trunk_nets])
-trunk_x = {net: i * TRUNK_PITCH for i, net in enumerate(trunk_nets)}
-origin_x = len(trunk_nets) * TRUNK_PITCH + TRUNK_MARGIN
+
+plan = Floorplan(drawing, ROWS)
+plan.order_trunks(PORTS, FIRST, LAST)
 
 
-def assign_tracks(nets):
-    """left-edge track assignment; nets maps a net to its pin x list"""
-    spans = sorted((trunk_x[net] - origin_x if net in trunk_x else min(xs), max(xs), net)
-                   for net, xs in nets.items())
-    track_end, assigned = [], {}
-    for left, right, net in spans:
-        for track, end in enumerate(track_end):
-            if end + TRACK_PITCH < left:
-                track_end[track] = right
-                assigned[net] = (track, left, right)
-                break
-        else:
-            track_end.append(right)
-            assigned[net] = (len(track_end) - 1, left, right)
-    return assigned, len(track_end)
-
-
-# ------------------------------------------------------------------------------
-# Placement in y and drawing
-# ------------------------------------------------------------------------------
-trunk_span = defaultdict(list)
-
-
-def draw_channel(tracks, nets, base, direction, pin_y, x0):
-    """tracks grow away from the row: direction +1 above, -1 below"""
-    for net, (track, left, right) in tracks.items():
-        track_y = base + direction * track * TRACK_PITCH
-        strap("Metal3", x0 + left, track_y, x0 + right, track_y, WIRE)
-        for x in nets[net]:
-            square("Via2", x0 + x, track_y, VIA)
-            strap("Metal2", x0 + x, pin_y[(x, net)], x0 + x, track_y, WIRE)
-        if net in trunk_x:
-            square("Via2", trunk_x[net], track_y, VIA)
-            trunk_span[net].append(track_y)
-
-
-y = 0.0
-for row, (down, up) in zip(placed, channels):
-    down_tracks, down_count = assign_tracks(down)
-    up_tracks, up_count = assign_tracks(up)
-
-    y += CHANNEL_GAP
-    down_base = y + (down_count - 1) * TRACK_PITCH
-    row_y = down_base + CHANNEL_GAP - row["bottom"]
-    up_base = row_y + row["height"] + CHANNEL_GAP
-    y = up_base + (up_count - 1) * TRACK_PITCH + CHANNEL_GAP
-
-    x0 = origin_x
-    pin_y = {}
-    for part, px in zip(row["parts"], row["positions"]):
-        drawing.place(part.cell, x0 + px, row_y)
-        if part.draw:
-            part.draw(x0 + px, row_y)
-        for x_pin, y_pin, net, side in part.pins:
-            pin_y[(px + x_pin, net)] = row_y + y_pin
-            if not side.endswith("m2"):
-                square("Via1", x0 + px + x_pin, row_y + y_pin, VIA)
-
-    if row["tie"]:
-        left, bottom, right, upper = row["tie_box"]
-        tap = "ntap1" if row["body"] == "pmos" else "ptap1"
-        drawing.place(pcell(tap, {"w": um(right - left), "l": um(upper - bottom)}), x0 + left, row_y + bottom)
-        pin_y[(-1.5, row["tie"])] = row_y + bottom + 0.5
-        square("Via1", x0 - 1.5, row_y + bottom + 0.5, VIA)
-
+def draw_body(row, row_y, x0):
     # The NMOS PCell's thick-oxide outline ends 0.1 um above the gate strap drawn
     # below it, so one outline covers the devices of the whole row.
     if row["body"] in ("nmos", "pmos"):
@@ -436,22 +250,6 @@ for row, (down, up) in zip(placed, channels):
     if row["body"] == "pmos":
         box("NWell", x0 - 3.0, row_y - 0.7, x0 + row["length"] + 0.7, row_y + row["height"] + 0.5)
 
-    draw_channel(down_tracks, down, down_base, -1, pin_y, x0)
-    draw_channel(up_tracks, up, up_base, 1, pin_y, x0)
 
-# a trunk of one track still needs the Metal2 minimum area
-for net, ys in trunk_span.items():
-    strap("Metal2", trunk_x[net], min(ys), trunk_x[net], max(max(ys), min(ys) + 0.3), WIRE)
-
-# ------------------------------------------------------------------------------
-# Port labels on the trunks
-# ------------------------------------------------------------------------------
-for net in PORTS:
-    ys = trunk_span[net]
-    drawing.label("Metal2.text", net, trunk_x[net], (min(ys) + max(ys)) / 2)
-
-# ------------------------------------------------------------------------------
-# Output
-# ------------------------------------------------------------------------------
-bbox = drawing.write(OUTPUT)
-print(f"{OUTPUT}: {bbox.width():.1f} x {bbox.height():.1f} um, {len(trunk_nets)} trunks, {len(ROWS)} rows")
+plan.draw(draw_body)
+plan.finish(PORTS, OUTPUT)
