@@ -52,8 +52,10 @@ supply (or both ends of a resistor on vss), and LVS drops it.
 Each row has a channel above it, which takes the sources, drains and upper
 resistor and capacitor ends, and one below it, which takes the gates and the
 lower ends. A pin rises on Metal2 to a Metal3 track of its net. A net that is
-seen in more than one channel, and every port, has a Metal2 trunk at the left
-edge of the cell, which all its tracks reach. The port labels are placed on
+seen in more than one row, and every port, has a Metal2 trunk at the left
+edge of the cell, which all its tracks reach. The two channels of one row are
+not joined otherwise, so a series chain must end on the side of the row where
+the next chain begins. The port labels are placed on
 these trunks (Metal2 text). Tracks within a channel are assigned left to
 right, so that nets whose spans do not overlap share a track. The npn
 emitters are joined on a Metal3 line through each npn row.
@@ -105,7 +107,8 @@ folder is generated from the GDS by ``make layout-png``.
 
 The pre-regulator (cell mambra_ldo) is drawn by a second script in the same
 way, from the kit's sg13_hv PCells, with the rows, channels, trunks and tie
-strips of sections 2 and 3. It measures 408.8 um by 349.3 um. Two rows of MIM
+strips of sections 2 and 3, which both scripts take from one module
+(layout/kit.py). It measures 411.1 um by 365.2 um. Two rows of MIM
 devices take nearly half of that area, most of it for the 67.5 pF output
 capacitor. The matched groups are placed as listed in the next table.
 
@@ -115,14 +118,24 @@ Group               Placement
 Input pair          XM1 and XM2 as four units each (two 5 um fingers) in the
                     order ABBA BAAB, every unit in an n-well of its own with an
                     ntap on its source, a dummy unit on vss at each end
+Overvoltage         XMO1 and XMO2 as two 2 um units each in ABBA order, in the
+comparator          row of the input pair, every unit in an n-well of its own
+                    tied to otail, a dummy unit on vss at each end
+Overvoltage         XMO3 and XMO4 as two 1 um units each in ABBA order with
+mirror and sink     dummies at the ends, followed in the same row by XMU, XMOD
+                    and XMS side by side, XMS as one device of four 2 um
+                    fingers
 Source resistors    XRS1 and XRS2 as ten 61 um units each in ABBA order,
                     below the pair, a dummy at each end
 Fold sinks          XM3 and XM4 as two 4.5 um units each in ABBA order,
                     dummies at the ends
 Mirror load         XM7 and XM8 as two 1 um units each in ABBA order, dummies
                     at the ends
-Divider             XRD1 to XRD5 as four 60 um units each, in the order
-                    1 2 3 4 5 5 4 3 2 1 twice, dummies at the ends
+Divider             20 um units, twelve each for XRD1, XRD3, XRD4 and XRD5,
+                    one for XRD2A and eleven for XRD2B, in the order
+                    1 2 3 4 5 5 4 3 2 1 six times, where 2 stands for XRD2A
+                    and XRD2B together and XRD2A takes the place next to the
+                    centre, 20 um dummies at the ends
 Other resistors     XRFL as 30 units of 64.1 um, XRL as 8 units of 60 um, XRZ
                     as 20 units of 59 um in an n-well on vdd with an ntap at
                     each end, dummies at the ends of every group
@@ -132,19 +145,25 @@ Capacitors          XCO1 to XCO8 at 75 um by 75 um (5625 um2, the largest MIM
 
 Every long resistor is a chain of straight units of one rppd PCell with no
 bend. The schematic keeps each resistor as one instance, because LVS merges
-the series units and compares their summed length.
+the series units and compares their summed length. Every section of the
+divider is a whole number of 20 um units, so the feedback point and the
+comparator's tap (ntap, at 0.783 of VREG) keep their ratios whatever the
+resistance at the unit ends. XMOT is placed in the PMOS row with the other
+devices on vbp.
 
 Trunks and tracks follow a fixed order. The loop input fb comes first, then
 vss, the filtered reference vrf, the pair's tail, sources and drains, and
 vreg. Nets that follow vdd (o1, pgate, vbp, bias_ok) come last, next to vdd.
 In port-first order fb and the fold node f1 lay beside vdd with 21 fF and
 18 fF to it, and the whole circuit lost about 5 dB of supply rejection near
-250 kHz. The pair's dummies sit on vss for the same reason. With this order
-the psrr testbench at tt gives a band minimum of 59.2 dB (at 316 kHz) with the
-extracted pre-regulator, against 61.4 dB with its schematic, and 68.5 dB
-against 61.9 dB at 100 kHz. These runs gave mambra_ldo its layout and
-extracted netlist in a copy of the main configuration, which itself still
-simulates the schematic.
+250 kHz. The pair's dummies sit on vss for the same reason. The nets of the
+overvoltage sink (ntap, otail, od1, ov) take the middle of the order. With
+this order the psrr testbench at tt gives a band minimum of 59.2 dB (at
+316 kHz) with the extracted pre-regulator, against 61.4 dB with its
+schematic, and 68.5 dB against 61.9 dB at 100 kHz. These runs gave
+mambra_ldo its layout and extracted netlist in a copy of the main
+configuration, which itself still simulates the schematic. They were made
+before the overvoltage sink was added and have not been repeated since.
 
 The results of ``signoff run signoff/mambra_ldo.toml`` and ``make rules`` on
 the drawn pre-regulator are listed in the next table. The block alone is fed
@@ -163,7 +182,7 @@ Planted fault               the divider chain left open at its bottom end,
 VREG of the block alone     1.2498 V (tt), 1.2499 V (ss_cold), 1.2497 V
                             (ff_hot), limits 1.1 to 1.4 V
 VREG change, 10 to 30 uA    below 0.001 mV at every corner
-Wiring capacitance          3.0 pF over all nets, extracted by Magic
+Wiring capacitance          3.6 pF over all nets, extracted by Magic
 ==========================  ===================================================
 
 The whole circuit still simulates the schematic of the pre-regulator, with its
