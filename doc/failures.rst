@@ -1058,8 +1058,8 @@ Fix
   With the full 5 pF the band minimum was 61.5 dB at ss_cold, but VREF
   settled in 71.7 us there, over the 70 us of its own row.
 
-4.5 Rail overshoot at the cold fast crossing with wcs passives (open)
---------------------------------------------------------------------
+4.5 Rail overshoot at the cold fast crossing with wcs passives
+-------------------------------------------------------------
 
 Symptom
   Once the detector stayed released at ff, -40 C and 3.6 V (section 3.2),
@@ -1067,24 +1067,130 @@ Symptom
   signoff/mambra_crossings.toml, at most 1.5 V), and at 1.34 to 2.56 V on 10
   fixed-seed mismatch samples at the same point, seven of them above 1.5 V.
   With typical passives the nominal run peaked at 1.33 V, and at tt, -40 C
-  and 3.3 V the 10 samples stayed within 1.28 to 1.34 V. Every run ends with
+  and 3.3 V the 10 samples stayed within 1.28 to 1.34 V. Every run ended with
   VREG at 1.25 to 1.32 V and VREF within 0.692 to 0.708 V.
 
 Cause
-  The waveforms of the nominal run show VREG held near 0.86 to 0.96 V from
-  about 20 to 33 us, while its command was already 1.27 V. In that window
-  the core lacks headroom at -40 C (na and nb near 0.81 to 0.93 V, a1out
-  near 0.5 V), draws up to about 65 uA more than it does when running (the
-  supply current rose to 108 uA against 45 uA at the end), and pgate winds
-  down to 1.27 V. When the core enters regulation its current falls within
-  about 1 us, and the pass device charges the 67.5 pF on VREG before the
-  loop recovers. The same window is seen in the runs before section 3.2,
-  where hold cut the power-up short. It is not in the detector.
+  The soft start brings vref_ldo from 0.5 V at 12 us to 1.02 V at 30 us.
+  From 18 us VREG lags its command (vref_ldo / 0.8) and creeps from 0.78 to
+  1.0 V until 33 us. In that window node A sits at 0.83 to 0.84 V, M1 is in
+  triode and A1 pulls a1out down to about 0.5 V (0.94 V when running), so
+  every PMOS copy of IP conducts hard and the core acts as a clamp on VREG.
+  The supply current climbs from 27 to 108 uA while pgate winds down from
+  2.38 to 1.27 V. When VREG passes about 1.0 V, A1 regains control, a1out
+  rises to 1.27 V within about 3 us and the core's current collapses. The
+  pass device still carries about 100 uA and charges the 67.5 pF to 1.61 V
+  before the first stage, which moves pgate by about 0.25 V/us (2 uA into
+  CC), can pull pgate back. On the worst sample (seed 6) the window lasts until
+  52 us, pgate falls to 0.14 V, the supply current reaches 244 uA, and VREG
+  then rises by about 1 V/us.
+
+  The peak follows the core's excess current and the loop's recovery time,
+  as the scratch runs of the nominal circuit in the next table show.
+
+  =======================================  ==========
+  Change                                   VREG peak
+  =======================================  ==========
+  none                                     1.61 V
+  soft start twice as slow (XCF 10 pF)     2.51 V
+  soft start twice as fast (XCF 2.5 pF)    1.44 V
+  output capacitance doubled               1.34 V
+  typical passives                         1.33 V
+  =======================================  ==========
 
 Fix
-  None yet. The row stands in the pending list. A fix is expected in the
-  core's start-up, which sets the current drawn below its headroom, or in a
-  slower soft start through the window; neither was tried.
+  An overvoltage sink in the pre-regulator takes the pass device's excess
+  current while VREG is more than 2% above its command, and unwinds the
+  second stage at the same time. The parts are listed in the next table.
+
+  ==============  ============================================================
+  Part            Function
+  ==============  ============================================================
+  XRD2A, XRD2B    XRD2 split into 10.4 kOhm and 114 kOhm, so ntap sits at
+                  0.783 VREG and fb stays at 0.8 VREG
+  XMOT            comparator tail, 1 uA from vbp
+  XMO1, XMO2      PMOS pair, ntap against vrf, 4/2 um (2.2 mV offset, sigma)
+  XMO3, XMO4      NMOS mirror load, 2/2 um
+  XMOD            diode on the output ov, which carries the pair's excess
+                  current once ntap passes vrf
+  XMS             160 times XMOD, sink on VREG
+  XMU             two times XMOD, sink on o1, which turns XM9 on and lifts
+                  pgate
+  XCW10-12        wire loads on ntap, otail and ov
+  ==============  ============================================================
+
+  In normal operation ntap lies 2% of VREG (21 mV) below vrf, against about
+  7 mV (3 sigma) of offset in the error amplifier's pair and the comparator
+  together. XMO4 then takes the whole of XMO2's current, ov rests at 50 to
+  55 mV and XMS and XMU are off. While hold is asserted both inputs are at
+  ground and ov can rise for a moment as the bias starts (0.78 V from 7.3 to
+  7.9 us at ss_cold). The sink then only helps XMV1, which holds VREG low.
+
+  The design went through the steps below (scratch decks, nominal run at ff,
+  -40 C, 3.6 V with wcs passives, and the worst samples).
+
+  1. Comparator output straight on the sink gate (XMS 2/1 um) and a 1 uA
+     sink on o1: a limit cycle between 1.17 and 1.39 V to the end of the run,
+     with 80 to 90 uA of supply current. The sink pulled VREG below its
+     command on every cycle, so the main loop saw no mean error and never
+     unwound.
+  2. Output loaded by XMOD, with the sink and the unwind mirrored from it
+     (pair 8/4 um, mirror 2/8 um): 1.382 V, no limit cycle, 1.334 to 1.443 V
+     on the 10 samples.
+  3. Sink of 320 or 400 times XMOD: 1.386 V with ringing, 1.446 V on the
+     worst sample.
+  4. Unwind of eight times XMOD: 1.400 V.
+  5. 0.5 pF and 1 pF from VREG to ov: 1.515 and 1.549 V.
+  6. Tail of 2 uA: 1.386 V. With it, the trip at 1.5% gave 1.449 V and a
+     sink of 640 times 1.534 V on the worst sample, where the core lost its
+     operating point.
+  7. Pair 4/2 um and mirror 2/2 um, which shorten the comparator's delay:
+     1.362 V, and 1.416 V on the two worst samples (1.451 and 1.452 V
+     before).
+
+  The runs after the change are given in the next table (configuration
+  signoff/mambra_crossings.toml, power-up bench, core extracted, bias block
+  and pre-regulator as schematics).
+
+  ===============================  ==========  ==========  ==========
+  Corner                           VREG peak   VREG final  VREF
+  ===============================  ==========  ==========  ==========
+  ff_cold_high                     1.315 V     1.302 V     0.6992 V
+  ff_cold_high_wcs                 1.362 V     1.286 V     0.7023 V
+  tt_cold_high                     1.312 V     1.312 V     0.6989 V
+  ss_cold_high                     1.306 V     1.306 V     0.7018 V
+  ff_hot_low                       1.230 V     1.230 V     0.6958 V
+  ff_cold_high_wcs, 10 samples     1.323 to    1.256 to    0.6836 to
+                                   1.421 V     1.315 V     0.7211 V
+  ===============================  ==========  ==========  ==========
+
+  Every sample stays below 1.5 V, by 79 mV at worst, but the peak lies up
+  to 162 mV above the final VREG, against the 50 mV of the power-up budget.
+  The remainder is the comparator's delay, about 0.13 us from the trip to
+  the sink's conduction, against an edge of up to 1 V/us, and it is set by
+  the core's current below its headroom. Holding the core's mirrors off
+  until VREG has its headroom would remove that current and was not tried.
+  The new devices come before the core in the order of the mismatch draws,
+  so the samples are not the draws of the symptom above (section 2.13).
+
+  In normal operation the sink is off, and the rows of signoff/mambra.toml
+  that the power-up, ramp, dip, rail, supply rejection, loop and operating
+  point benches judge hold at tt, ss_cold and ff_hot. The figures nearest
+  the change are given in the next table.
+
+  ==================================  ======  =======  ======
+  Figure                              tt      ss_cold  ff_hot
+  ==================================  ======  =======  ======
+  settling, 10 us ramp (us)           53.2    64.8     43.8
+  VREG excess over command (mV)       8.1     7.3      8.8
+  restart above final, 2 us dip (mV)  0.0     0.0      0.9
+  restart above final, 2.4 V (mV)     0.4     0.1      4.2
+  ldo_pm (degrees)                    64.2    63.4     68.1
+  psrr_band minimum (dB)              61.2    59.5     60.1
+  supply current (uA)                 56.8    45.0     77.4
+  ==================================  ======  =======  ======
+
+  The comparator adds 1.0 uA to the supply current at tt (55.8 uA before).
 
 5 Model
 =======
