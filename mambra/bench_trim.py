@@ -165,11 +165,12 @@ def detector_sweeps(setup, code, state):
     """Detector node levels over -40 to 125 C at each supply of DETECTOR_VDD, seeded from the trim state.
 
     Returns the smallest level margin with its node, supply and temperature,
-    the largest release fraction, and the smallest lead of vt over vc at 2.7 V.
+    the largest release fraction, the smallest lead of vt over vc at 2.7 V, and
+    the highest gate level of the pre-regulator's overvoltage sink.
     """
     nodes = list(detector.HIGH_NODES) + list(detector.LOW_NODES) + list(detector.SENSE_NODES) + ["vt"]
     probes = {node: f"v(xdut.xbias.{node})" for node in nodes if node != "bias_ok"}
-    probes.update({"bias_ok": "v(xdut.bias_ok)", "vref": "v(vref)"})
+    probes.update({"bias_ok": "v(xdut.bias_ok)", "vref": "v(vref)", "sink_gate": "v(xdut.xldo.ov)"})
     lines = seed_lines(code_seeds(state, code, SLOPE_DEFAULT, setup["vdig"])) + [".control", "op"]
     for index, vdd in enumerate(DETECTOR_VDD):
         lines += [f"alter vsupply dc = {vdd:g}"] + sweep_lines(f"d{index}", probes)
@@ -179,7 +180,7 @@ def detector_sweeps(setup, code, state):
                       temp=TRIM_TEMP, vdd=TRIM_VDD)
     results = spice.run(text, setup["folder"], "detector_sweep")
 
-    worst_margin, worst_fraction, vt_lead = None, 0.0, None
+    worst_margin, worst_fraction, vt_lead, sink_gate = None, 0.0, None, None
     for index, vdd in enumerate(DETECTOR_VDD):
         for temp, levels in sorted(sweep_points(results, f"d{index}", probes).items()):
             if levels["vref"] < RUNNING_VREF:
@@ -192,10 +193,11 @@ def detector_sweeps(setup, code, state):
             if worst_margin is None or margin < worst_margin[0]:
                 worst_margin = (margin, node, vdd, temp)
             worst_fraction = max(worst_fraction, fraction)
+            sink_gate = levels["sink_gate"] if sink_gate is None else max(sink_gate, levels["sink_gate"])
             if vdd == min(DETECTOR_VDD):
                 lead = levels["vt"] - levels["vc"]
                 vt_lead = lead if vt_lead is None else min(vt_lead, lead)
-    return worst_margin, worst_fraction, vt_lead
+    return worst_margin, worst_fraction, vt_lead, sink_gate
 
 
 # ------------------------------------------------------------------------------
@@ -362,13 +364,14 @@ def main():
     figures["t_break_c"] = t_break if t_break is not None else 999.0
     figures.update(slope_figures(setup, code, state, vref_trim, temps, vref, nout, ntap))
 
-    (margin, _, margin_vdd, margin_temp), fraction, vt_lead = detector_sweeps(setup, code, state)
+    (margin, _, margin_vdd, margin_temp), fraction, vt_lead, sink_gate = detector_sweeps(setup, code, state)
     figures.update({
         "detector_margin_v": margin,
         "detector_margin_vdd_v": margin_vdd,
         "detector_margin_temp_c": margin_temp,
         "release_fraction": fraction,
         "rehold_lead_mv": vt_lead * 1e3,
+        "sink_gate_v": sink_gate,
     })
     bench.report(figures)
 
