@@ -776,3 +776,64 @@ with the core extracted), the detector's static margins by the trim bench of
      - signoff/mambra_crossings.toml, row bias_ok_crossing at five corners;
        rows detector_levels and detector_release on 30 samples a corner
      - bias_ok released to the end at every crossing
+
+15 Review of the overvoltage sink and the detector as built
+===========================================================
+
+The detector as built and the pre-regulator's overvoltage sink (design
+failures, sections 3.2 and 4.5) were worked by hand by one fresh reviewer,
+from the specification and the changed plan only. The detector held in every
+case worked. The three findings on the sink are kept in the next table with
+the runs that answer them. The figures come from ``signoff sim`` runs of
+signoff/mambra_crossings.toml and signoff/mambra.toml on this revision, with
+the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Figure
+   * - R1
+     - A 2 us dip at ff, -40 C, 3.6 V with wcs passives releases the hold
+       with vrf still charged behind its 2.5 us filter, the pass gate is
+       driven to about 0.2 V, and 280 uA of pass current against a 120 uA
+       sink would lift VREG to 1.8 to 2.3 V.
+     - high
+     - Not reproduced. On that dip VREG restarts at its final 1.286 V with
+       no overshoot, because the hold discharges vref_ldo and pre-biases the
+       pass gate, and vrf follows vref_ldo down within the hold. The dip is
+       kept as a row at every crossing.
+     - row vreg_restart_crossing (signoff/mambra_crossings.toml, five
+       corners); row restart_2us
+     - 1.312 V at most over the five crossings
+   * - R2
+     - The sink's ceiling follows the multiplier current and a tenfold
+       length difference between XMOD and XMS, and the fix was shown on the
+       nominal circuit only.
+     - medium
+     - Equal lengths (1 um) with a 2 uA tail and a larger pair were tried
+       and gave 1.403 V against 1.362 V on the nominal run, because the
+       slower comparator lets the edge run on. The small, fast comparator is
+       kept. Ten samples at ff, -40 C, 3.6 V, wcs peak at 1.421 V at most,
+       and the 30-seed power-ups of the cold crossings are recorded.
+     - row vreg_peak_crossing; crossings record (make crossings)
+     - see the crossings record
+   * - R3
+     - The sink's 21 mV window against the offsets of the comparator and
+       the main amplifier leaves 3.4 to 4.3 sigma, and a part beyond it
+       carries the full sink current in steady state.
+     - medium
+     - With the kit's hv mismatch (4.5 mV um PMOS, 7 mV um NMOS) the
+       comparator gives about 2.3 mV from its pair and 3 to 3.5 mV from its
+       load, so the window is near 5 sigma with the main amplifier. A
+       larger comparator (pair 8/4, load 4/8) raised the peak to 1.427 V,
+       so the window and sizes are kept, and the sink's gate is read on
+       every sample.
+     - row sink_off (trim bench, 30 samples a corner, 2.7 to 3.6 V,
+       -40 to 125 C)
+     - see the results table
