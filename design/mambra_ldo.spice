@@ -139,10 +139,10 @@ XMV1  vreg     hold     vss   vss   sg13_hv_nmos w=4u   l=1u   ng=1 as=1.36p  ad
 * vrf (VREG 2% above its command), the comparator's excess current is mirrored into a sink
 * on VREG and into o1, which unwinds the second stage. Below that XMOD carries no current.
 XMOT  otail    vbp      vdd   vdd   sg13_hv_pmos w=2u   l=4u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ 1 uA
-XMO1  od1      ntap     otail otail sg13_hv_pmos w=4u   l=2u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ small for speed, 2.2 mV offset (sigma)
-XMO2  ov       vrf      otail otail sg13_hv_pmos w=4u   l=2u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMO3  od1      od1      vss   vss   sg13_hv_nmos w=2u   l=2u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMO4  ov       od1      vss   vss   sg13_hv_nmos w=2u   l=2u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMO1  od1      ntap     otail otail sg13_hv_pmos w=8u   l=2u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  $ 16 um2, 1.6 mV offset (sigma); a longer pair slows the sink
+XMO2  ov       vrf      otail otail sg13_hv_pmos w=8u   l=2u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+XMO3  od1      od1      vss   vss   sg13_hv_nmos w=4u   l=2u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ 8 um2, short for speed
+XMO4  ov       od1      vss   vss   sg13_hv_nmos w=4u   l=2u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XMOD  ov       ov       vss   vss   sg13_hv_nmos w=0.5u l=5u   ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XMS   vreg     ov       vss   vss   sg13_hv_nmos w=8u   l=0.5u ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ 160 XMOD
 XMU   o1       ov       vss   vss   sg13_hv_nmos w=0.5u l=2.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ two XMOD

@@ -154,7 +154,7 @@ def well_pair(finger, length, fingers, devices, order):
 # input pair ABBA BAAB, comparator ABBA on otail beside it
 pair_row = well_pair(5.0, 4.0, 2, {"XM1": ("f1", "vrf", "s1"), "XM2": ("f2", "fb", "s2")},
                      ["dummy", "XM1", "XM2", "XM2", "XM1", "XM2", "XM1", "XM1", "XM2", "dummy"])
-pair_row += well_pair(2.0, 2.0, 1, {"XMO1": ("od1", "ntap", "otail"), "XMO2": ("ov", "vrf", "otail")},
+pair_row += well_pair(4.0, 2.0, 1, {"XMO1": ("od1", "ntap", "otail"), "XMO2": ("ov", "vrf", "otail")},
                       ["dummy", "XMO1", "XMO2", "XMO2", "XMO1", "dummy"])
 
 # ------------------------------------------------------------------------------
@@ -172,10 +172,10 @@ load_row = [pmos(1.0, 24.0, 1, "vdd", "vdd"),
 
 # overvoltage mirror ABBA, then XMOD between XMU and XMS
 # XMS, 160 times XMOD, is drawn as one device of four 2 um fingers.
-sink_mirror_row = [nmos(1.0, 2.0, 1, "vss", "vss"),
-                   nmos(1.0, 2.0, 1, "od1", "od1"), nmos(1.0, 2.0, 1, "ov", "od1"),
-                   nmos(1.0, 2.0, 1, "ov", "od1"), nmos(1.0, 2.0, 1, "od1", "od1"),
-                   nmos(1.0, 2.0, 1, "vss", "vss"),
+sink_mirror_row = [nmos(2.0, 2.0, 1, "vss", "vss"),
+                   nmos(2.0, 2.0, 1, "od1", "od1"), nmos(2.0, 2.0, 1, "ov", "od1"),
+                   nmos(2.0, 2.0, 1, "ov", "od1"), nmos(2.0, 2.0, 1, "od1", "od1"),
+                   nmos(2.0, 2.0, 1, "vss", "vss"),
                    nmos(0.5, 2.5, 1, "o1", "ov"),                   # XMU
                    nmos(0.5, 5.0, 1, "ov", "ov"),                   # XMOD
                    nmos(2.0, 0.5, 4, "vreg", "ov")]                 # XMS
