@@ -828,12 +828,13 @@ the core extracted.
        the main amplifier leaves 3.4 to 4.3 sigma, and a part beyond it
        carries the full sink current in steady state.
      - medium
-     - With the kit's hv mismatch (4.5 mV um PMOS, 7 mV um NMOS) the
-       comparator gives about 2.3 mV from its pair and 3 to 3.5 mV from its
-       load, so the window is near 5 sigma with the main amplifier. A
-       larger comparator (pair 8/4, load 4/8) raised the peak to 1.427 V,
-       so the window and sizes are kept, and the sink's gate is read on
-       every sample.
+     - Confirmed on one sample in 30 at ss_cold, where the sink's gate rose
+       to 0.339 V (row sink_off). With the kit's hv mismatch (4.5 mV um
+       PMOS, 7 mV um NMOS) the pair was made 8/2 um and the load 4/2 um,
+       which lowers the comparator's offset from about 4 to about 2.8 mV
+       (sigma) and keeps its delay: the gate stays at 0.127 V on that
+       sample and the nominal peak at ff, -40 C, 3.6 V, wcs is 1.371 V. A
+       pair of 8/4 um with a load of 4/8 um raised the peak to 1.427 V.
      - row sink_off (trim bench, 30 samples a corner, 2.7 to 3.6 V,
        -40 to 125 C)
      - see the results table

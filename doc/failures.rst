@@ -1160,8 +1160,8 @@ Fix
   XRD2A, XRD2B    XRD2 split into 10.4 kOhm and 114 kOhm, so ntap sits at
                   0.783 VREG and fb stays at 0.8 VREG
   XMOT            comparator tail, 1 uA from vbp
-  XMO1, XMO2      PMOS pair, ntap against vrf, 4/2 um (2.2 mV offset, sigma)
-  XMO3, XMO4      NMOS mirror load, 2/2 um
+  XMO1, XMO2      PMOS pair, ntap against vrf, 8/2 um (1.6 mV offset, sigma)
+  XMO3, XMO4      NMOS mirror load, 4/2 um
   XMOD            diode on the output ov, which carries the pair's excess
                   current once ntap passes vrf
   XMS             160 times XMOD, sink on VREG
@@ -1242,6 +1242,16 @@ Fix
   ==================================  ======  =======  ======
 
   The comparator adds 1.0 uA to the supply current at tt (55.8 uA before).
+
+  A review of the sink found its window of 21 mV near 4 sigma of the
+  offsets of both amplifiers (design review, R3). The trim bench's DC sweeps
+  confirmed it: with the 4/2 um pair and the 2/2 um load, the sink's gate ov
+  rose to 0.339 V on one of 30 samples at ss_cold (row sink_off, at most
+  0.3 V), where the comparator is close to its balance. The pair was made
+  8/2 um and the load 4/2 um, which brings ov on that sample to 0.127 V and
+  the nominal peak at ff, -40 C, 3.6 V with wcs passives to 1.371 V. A trip
+  at 4.4% with the small comparator gave 0.098 V and 1.390 V, and the larger
+  comparator was kept for the lower peak.
 
 5 Model
 =======
