@@ -147,9 +147,44 @@ re-hold                           2.323  2.404    2.265   V
 release                           2.431  2.517    2.367   V
 ================================  =====  =======  ======  ====
 
+bias_ok is released only when three conditions hold together: the supply
+is above the release level, a copy of the beta multiplier's current has
+passed its threshold, and that current is present at all. The last term
+needs no bias, so bias_ok rests in hold while the multiplier carries no
+current. The current threshold is compared against the detector's own
+VBE + IR reference and lies at most at 0.49 of the running current on every
+mismatch sample from 2.7 to 3.6 V and -40 to 125 C (sign-off, trim, row
+detector_release, a bound from the DC sweeps). Every node of the detector's
+output path sits at a rail while the part runs (row detector_levels).
+
 On slow dips to 1.8, 2.2 and 2.4 V and on a 2 us dip to 1.8 V the restart
-peak of VREG stays within 3.4 mV of its final value at every corner
+peak of VREG stays within 4.2 mV of its final value at every corner
 (sign-off, brownout, dip_2v2, dip_2v4 and dip_2us).
+
+While hold is asserted the pass device is off and VREG is pulled to ground,
+so VREF falls with it. On a slow dip VREF is near 0 V (below 0.1 mV) by the
+end of the hold. On a 2 us dip it falls to about 0.56 to 0.58 V before the
+supply returns, because the 10 pF output filter holds it. After each dip the
+restart is a soft start, and VREF is back within 1% of its value before the
+dip some 28 to 54 us after bias_ok releases. The figures are given in the
+next table (``signoff sim signoff/mambra.toml brownout dip_2us``, this
+revision). The slow dip falls from the corner supply to 1.8 V over 100 us,
+and the supply given is where VREF leaves its 1% band on the way down, which
+is set by re-hold.
+
+=======================================  =====  =======  ======  ====
+Figure                                   tt     ss_cold  ff_hot  Unit
+=======================================  =====  =======  ======  ====
+lowest supply with VREF within 1%, fall  2.314  2.398    2.255   V
+VREF at the end of the hold, slow dip    0.03   0.02     0.02    mV
+VREF lowest, 2 us dip                    0.576  0.581    0.558   V
+VREF back within 1%, slow dip            45.3   54.0     38.2    us
+VREF back within 1%, 2 us dip            35.6   44.5     28.1    us
+=======================================  =====  =======  ======  ====
+
+The return time is counted from the release of bias_ok (bias_ok crossing
+half the supply on its way up), not from the supply's own crossing of the
+release level.
 
 5 Trim procedure
 ================

@@ -653,11 +653,15 @@ Cause
   prediction missed by more than that.
 
 Status
-  tc_samples is open in the pending list, first attempt. After both trims
-  every sample meets 30 ppm/C (29.6 ppm/C at worst, row tc_both_samples). A
-  real fix of the untrimmed spread and of the tilt tail lowers Q1's share,
-  for example by a larger current-density ratio in the pair, which moves the
-  trim unit, alpha and R4 with it; it was not tried in this revision.
+  The draws moved twice more in this revision, with the detector's new
+  devices and with the pre-regulator's overvoltage sink. On the last draws
+  the worst sample after the 27 C trim is 30.3 ppm/C (tc_samples met) and
+  21.8 ppm/C after both trims, while the untrimmed spread reads 0.6679 to
+  0.7308 V (vref_untrimmed_range missed, in the pending list). Both move
+  with the draws and neither cause is fixed. A real fix of the untrimmed
+  spread and of the tilt tail lowers Q1's share, for example by a larger
+  current-density ratio in the pair, which moves the trim unit, alpha and R4
+  with it; it was not tried in this revision.
 
 Slope procedure, second attempt (tc_drop)
   The two samples that ended worse after the hot trim were both sample 30,
