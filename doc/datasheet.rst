@@ -96,13 +96,13 @@ error and of ``make trim-yield``, which are model figures.
 Parameter                        Condition                   Min       Typ       Max       Unit    Run
 ===============================  ==========================  ========  ========  ========  ======  =======================
 VREF, untrimmed                  code 16, corners            0.6958    0.6993    0.7018    V       sign-off, startup
-VREF, untrimmed, 3 sigma         code 16, 27 C, samples      0.6762              0.7263    V       sign-off, trim
-VREF, trimmed                    27 C, 3.3 V, samples        0.6987    0.7000    0.7014    V       sign-off, trim
+VREF, untrimmed, 3 sigma         code 16, 27 C, samples      0.6679              0.7308    V       sign-off, trim
+VREF, trimmed                    27 C, 3.3 V, samples        0.6985    0.7000    0.7018    V       sign-off, trim
 Trim step                        27 C, 3.3 V                 2.72      2.73      2.74      mV      sign-off, dac
 Trim span                        codes 0 to 31               84.7                84.9      mV      sign-off, dac
 TC, box, after trim              -40 to 125 C, nominal       4.2                 5.5       ppm/C   sign-off, trim
-TC, box, after trim              samples                     3.2                 36.5      ppm/C   sign-off, trim
-TC, box, after both trims        samples                     1.6                 29.6      ppm/C   sign-off, trim
+TC, box, after trim              samples                     3.4                 30.3      ppm/C   sign-off, trim
+TC, box, after both trims        samples                     1.6                 21.8      ppm/C   sign-off, trim
 TC above 35 ppm/C                20,000 model parts          0.4                 1.4       %       make trim-yield
 PWL breakpoint                   nominal                     36.0      37.4      40.9      C       sign-off, trim
 Line regulation                  2.7 to 3.6 V                                    0.07      mV      sign-off, rail (bound)
@@ -213,9 +213,12 @@ Code   trim4..trim0               VREF change from code 16
 The PWL current is copied into R4 with the ratio k = code / 2 that the slope
 pins set. After the 27 C trim, VREF is read at 27 C at slope code 2 and at a
 hot insertion (125 C, or 85 C) at slope codes 0 and 7, and
-``mambra.slope_trim.pick_slope`` picks the code whose predicted box from -40
-to 125 C is smallest, from those readings and the nominal curve shape. The
-code only moves VREF above the breakpoint, so the 27 C trim holds.
+``mambra.slope_trim.pick_slope`` predicts the box from -40 to 125 C at every
+code from those readings and the nominal curve shape. A code other than 2 is
+taken only when it beats code 2 for every bow of the curve between the two
+insertions within +-0.02 uV/C2, by at least 40 uV, so a part whose gain is
+uncertain keeps code 2. The code only moves VREF above the breakpoint, so
+the 27 C trim holds.
 
 The slope code table is given below; the lift is the tt figure of the trim
 bench's nominal run.
@@ -231,12 +234,12 @@ Code   slope2..slope0  k    VREF change at 125 C from code 2
 =====  ==============  ===  ==================================
 
 Over 30 mismatch samples at each corner (``signoff sim signoff/mambra.toml
-trim --samples 30``, with the core extracted from the layout that carries
-the slope bank), the box TC after both trims is at most 11.7, 12.6 and
-12.4 ppm/C at tt, ss_cold and ff_hot, against at most 22.1, 20.0 and
-18.7 ppm/C after the 27 C trim alone, and no sample is worse after the hot
-trim. VREF at 27 C moves by less than 1 uV over the slope codes. With the
-PWL current off, the nominal TC is 9.97 ppm/C at tt. The tc rows of
+trim --samples 30`` on this revision, core extracted), the box TC after both
+trims is at most 19.5, 20.4 and 21.8 ppm/C at tt, ss_cold and ff_hot,
+against at most 27.2, 26.5 and 30.3 ppm/C after the 27 C trim alone, and no
+sample is worse after the hot trim. VREF at 27 C moves by less than 1 uV
+over the slope codes. With the PWL current off, the nominal TC is
+11.8 ppm/C at tt. The tc rows of
 section 4 judge the 27 C trim at slope code 2.
 
 6 Application notes

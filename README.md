@@ -14,8 +14,11 @@ simulated at transistor level in ngspice with the kit's models. The core
 (mambra_core with its two OTAs) is drawn by a Python script from the kit's
 KLayout cells and passes DRC and LVS, and every bench of the whole circuit
 simulates it extracted: Magic's extraction with its wiring capacitance, the
-parallel fingers merged into one device each (`make extract`). The bias and
-the pre-regulator are not drawn yet and are simulated from their schematics.
+parallel fingers merged into one device each (`make extract`). The
+pre-regulator is drawn too and passes DRC, LVS and a row of its own, but the
+whole-circuit benches still simulate it from its schematic, as they do the
+bias block, which is not drawn yet. The macro is not assembled and has no LEF
+yet; `signoff/pending` lists what is open.
 
 ## 1 Block diagram
 
@@ -227,29 +230,31 @@ share back. `make slope-sweeps` sweeps every sample at its chosen code and
 keeps the result in doc/records/ (the slope sweep record).
 
 The figures of the slope trim are given in the next table. They come from
-the trim bench of the clean-clone run of `signoff run signoff/mambra.toml`
-(30 samples at each corner), with the core extracted from the layout that
-carries the slope bank and the tail bias, and the bias and the
+the trim bench of this revision, `signoff sim signoff/mambra.toml trim
+--samples 30` (30 samples at each corner, the same netlist and seeds as the
+clean-clone run), with the core extracted and the bias and the
 pre-regulator as schematics. The nominal figures are those of the run
 without mismatch, and the sample figures span the 30 fixed-seed samples.
 
 | Figure                                                     | tt             | ss_cold        | ff_hot         |
 |------------------------------------------------------------|----------------|----------------|----------------|
 | slope code picked, nominal                                 | 2              | 2              | 2              |
-| VREF at 27 C, largest move over slope codes 0, 2, 7 (uV)   | 0.19           | 0.01           | 0.91           |
+| VREF at 27 C, largest move over slope codes 0, 2, 7 (uV)   | 0.16           | 0.02           | 0.91           |
 | TC with the PWL current off (k = 0), nominal (ppm/C)       | 11.8           | 9.0            | 10.0           |
 | PWL lift at 125 C at k = 1, nominal (mV)                   | 0.876          | 0.842          | 0.920          |
 | lift per slope code at 125 C, nominal (mV)                 | 0.438          | 0.421          | 0.460          |
-| lift per slope code at 125 C, samples (mV)                 | 0.38 to 0.49   | 0.36 to 0.47   | 0.41 to 0.51   |
-| TC after the 27 C trim, samples (ppm/C)                    | 3.2 to 34.9    | 3.7 to 36.5    | 3.4 to 35.0    |
-| TC after both trims, samples (ppm/C)                       | 2.5 to 26.5    | 1.6 to 29.6    | 1.7 to 27.3    |
-| slope codes picked, samples                                | 0 to 5         | 0 to 7         | 0 to 6         |
-| construction against the nominal sweep at code 7 (mV)      | 0.032          | 0.032          | 0.035          |
+| lift per slope code at 125 C, samples (mV)                 | 0.36 to 0.53   | 0.34 to 0.52   | 0.38 to 0.55   |
+| TC after the 27 C trim, samples (ppm/C)                    | 3.7 to 27.2    | 3.6 to 26.5    | 3.4 to 30.3    |
+| TC after both trims, samples (ppm/C)                       | 2.7 to 19.5    | 1.9 to 20.4    | 1.6 to 21.8    |
+| slope codes picked, samples                                | 0 to 7         | 0 to 7         | 0 to 6         |
+| construction against the nominal sweep at code 7 (mV)      | 0.032          | 0.032          | 0.036          |
 
 With the 85 C insertion in place of the 125 C one, the samples reach at most
-the same TC after both trims. On one sample at ss_cold (0.78 ppm/C) and one
-at ff_hot (0.12 ppm/C) the hot trim ends worse than the 27 C trim alone,
-which the row tc_drop lists as open.
+the same TC after both trims. No sample ends worse after the hot trim than
+after the 27 C trim alone (row tc_drop). The draws of these samples differ
+from those of the previous revision, because every device added ahead of a
+device in the netlist moves its mismatch draw (design failures, section
+2.13).
 
 ### 2.3 Model
 
@@ -286,16 +291,26 @@ samples, and keeps the result in doc/records/ (see the trim yield record).
 
 ## 3 Sign-off
 
-The sign-off tool `signoff` is needed to check this IP. It runs the benches at
-the three corners, with 30 fixed-seed mismatch samples for the trim rows, and
-holds every figure to the specification's limits. The last line of a run is
-its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list, which is the present state. The planted
-faults (the pre-regulator's amplifier input on the wrong divider tap, the
-PWL sink drawn and netlisted with the first circuit's finger count, which the
-model's fitted breakpoint shows, the bias-ready detector without the pull-up
-on its ready node, an OTA input drawn with the wrong gate net, and npn rows
-without their tie strips) are part of every run.
+The sign-off tool `signoff` is needed to check this IP. `make check` runs it
+on every configuration in signoff/ and the main one last, so the last line
+is the verdict of signoff/mambra.toml. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on the pending list, which is
+the present state of the main configuration. The configurations are listed
+in the next table.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/mambra.toml | models | every row of the specification and the project's own rows at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples for the trim, detector and sink rows |
+| signoff/mambra_crossings.toml | models | the power-up and a 2 us dip on the nominal circuit at five crossings of the specified ranges (ff, tt and ss at -40 C and 3.6 V, ff also with wcs passives, ff at 125 C and 2.7 V): VREF, VREG and its peak, bias_ok released to the end |
+| signoff/mambra_core.toml | analog | the drawn core: DRC, LVS, extraction and VREF of the core alone |
+| signoff/mambra_ldo.toml | analog | the drawn pre-regulator: DRC, LVS, extraction and VREG of the block alone |
+
+The planted faults are part of every run: the pre-regulator's amplifier
+input on the wrong divider tap, the PWL sink drawn and netlisted with the
+first circuit's finger count, which the model's fitted breakpoint shows, the
+bias-ready detector without the pull-up that good drives on its ready node,
+an OTA input drawn with the wrong gate net, npn rows without their tie
+strips, and the pre-regulator's divider drawn with its bottom end open.
 
 ## 4 Set-up
 
