@@ -106,25 +106,25 @@ TC, box, after both trims        samples                     1.6                
 TC above 35 ppm/C                20,000 model parts          0.4                 1.4       %       make trim-yield
 PWL breakpoint                   nominal                     36.0      37.4      40.9      C       sign-off, trim
 Line regulation                  2.7 to 3.6 V                                    0.07      mV      sign-off, rail (bound)
-PSRR                             1 kHz                       115.5     122.3               dB      sign-off, psrr
-PSRR                             100 kHz                     60.2      61.9                dB      sign-off, psrr
-PSRR, worst                      100 kHz to 10 MHz           59.8      61.4                dB      sign-off, psrr
-Supply current                   tt                                    55.7                uA      sign-off, startup
-Supply current                   ff_hot                                          75.9      uA      sign-off, startup
-Settling to 1%                   10 us supply ramp           44.4      54.0      66.0      us      sign-off, startup
+PSRR                             1 kHz                       115.2     121.9               dB      sign-off, psrr
+PSRR                             100 kHz                     60.0      61.6                dB      sign-off, psrr
+PSRR, worst                      100 kHz to 10 MHz           59.5      61.1                dB      sign-off, psrr
+Supply current                   tt                                    56.8                uA      sign-off, startup
+Supply current                   ff_hot                                          77.4      uA      sign-off, startup
+Settling to 1%                   10 us supply ramp           43.8      53.2      64.8      us      sign-off, startup
 VREG                             2.7 to 3.6 V, -40 to 125 C  1.204     1.262     1.323     V       sign-off, rail
-Bias release                     supply ramp of 200 us       2.38      2.44      2.53      V       sign-off, startup_slow
+Bias release                     supply ramp of 200 us       2.37      2.43      2.52      V       sign-off, startup_slow
 Output noise                     0.1 to 10 Hz, tt                      31.5                uV rms  noise
 Output noise                     10 Hz to 100 kHz, tt                  73.7                uV rms  noise
 Noise density                    1 kHz, tt                             574                 nV/rtHz noise
 Model error                      -40 to 125 C, 3.3 V                   0.15                mV      sign-off, model
 ===============================  ==========================  ========  ========  ========  ======  =======================
 
-The noise figures come from ``signoff sim signoff/mambra.toml noise`` on this
-revision (the clean-clone run's noise bench ran past signoff's time limit
-before its deck skipped gmin and source stepping). The TC-above-35 ppm/C
-figure is from ``make trim-yield`` on the previous revision and was not run
-again. The noise bench takes both bands and the 1 kHz density from one sweep
+The noise figures come from ``signoff sim signoff/mambra.toml noise`` on the
+previous revision, whose pre-regulator had no overvoltage sink. The noise
+bench has no row, so CI does not run it, and it was not run again on this
+revision. The TC-above-35 ppm/C figure is from ``make trim-yield`` on an
+earlier revision and was not run again either. The noise bench takes both bands and the 1 kHz density from one sweep
 of 0.1 Hz to 100 kHz. A bench of its own (rppd_noise) checks that the kit's
 rppd resistors make noise: one core unit gives 1.00 times the noise of a
 plain resistor of its value at every corner. The sources of the output

@@ -74,83 +74,94 @@ the project's own, added by the design reviews.
 |---|---|---|---|---|---|---|---|
 | vref_typ | at least 0.695, at most 0.705 | 0.6993 | - | - | V | mambra_core extracted, rest schematic | met on the schematic |
 | vref_mid | at least 0.68, at most 0.72 | 0.6993 | 0.7018 | 0.6958 | V | mambra_core extracted, rest schematic | met on the schematic |
-| settle | at most 100 | 54.03 | 66.01 | 44.38 | us | mambra_core extracted, rest schematic | met on the schematic |
+| settle | at most 100 | 53.18 | 64.78 | 43.79 | us | mambra_core extracted, rest schematic | met on the schematic |
 | vreg_peak | at most 1.5 | 1.262 | 1.306 | 1.23 | V | mambra_core extracted, rest schematic | met on the schematic |
-| idd | at most 90 | 55.71 | - | - | uA | mambra_core extracted, rest schematic | met on the schematic |
+| idd | at most 90 | 56.76 | - | - | uA | mambra_core extracted, rest schematic | met on the schematic |
 | vreg_min | at least 1.1 | 1.214 to 1.312 | 1.204 to 1.306 | 1.23 to 1.322 | V | mambra_core extracted, rest schematic | met on the schematic |
 | vreg_max | at most 1.4 | 1.214 to 1.312 | 1.205 to 1.306 | 1.23 to 1.323 | V | mambra_core extracted, rest schematic | met on the schematic |
 | line | at most 0.3 | < 0.07 | < 0.07 | < 0.07 | mV | mambra_core extracted, rest schematic | met on the schematic |
-| psrr_1k | at least 70 | 122.3 | 115.5 | 122.4 | dB | mambra_core extracted, rest schematic | met on the schematic |
-| psrr_100k | at least 45 | 61.88 | 60.24 | 60.93 | dB | mambra_core extracted, rest schematic | met on the schematic |
-| psrr_100k_stretch | at least 55 | 61.88 | 60.24 | 60.93 | dB | mambra_core extracted, rest schematic | met on the schematic (stretch) |
-| ldo_pm | at least 50 | 64.79 | 64.02 | 68.2 | deg | mambra_core extracted, rest schematic | met on the schematic |
-| a1_pm | at least 45 | 61.69 | 58.82 | 62.88 | deg | mambra_core extracted, rest schematic | met on the schematic |
-| a2_pm | at least 45 | 58.96 | 57.95 | 62.94 | deg | mambra_core extracted, rest schematic | met on the schematic |
-| vref_trim | at least 0.697, at most 0.703 | 0.6988 to 0.7013 | 0.6988 to 0.7013 | 0.6987 to 0.7014 | V | mambra_core extracted, rest schematic | met on the schematic |
-| vref_untrimmed | no limit | 0.6784 to 0.7225 | 0.682 to 0.7263 | 0.6762 to 0.7202 | V | mambra_core extracted, rest schematic | measured on the schematic (stretch) |
-| span | at least 77.5 | 84.82 | 84.8 | 84.87 | mV | mambra_core extracted, rest schematic | met on the schematic |
+| psrr_1k | at least 70 | 121.9 | 115.2 | 122.5 | dB | mambra_core extracted, rest schematic | met on the schematic |
+| psrr_100k | at least 45 | 61.55 | 59.95 | 60.93 | dB | mambra_core extracted, rest schematic | met on the schematic |
+| psrr_100k_stretch | at least 55 | 61.55 | 59.95 | 60.93 | dB | mambra_core extracted, rest schematic | met on the schematic (stretch) |
+| ldo_pm | at least 50 | 63.9 | 63.12 | 67.82 | deg | mambra_core extracted, rest schematic | met on the schematic |
+| a1_pm | at least 45 | 61.6 | 59.23 | 64.27 | deg | mambra_core extracted, rest schematic | met on the schematic |
+| a2_pm | at least 45 | 58.93 | 57.96 | 62.94 | deg | mambra_core extracted, rest schematic | met on the schematic |
+| vref_trim | at least 0.697, at most 0.703 | 0.6991 to 0.7013 | 0.6985 to 0.7014 | 0.6989 to 0.7017 | V | mambra_core extracted, rest schematic | met on the schematic |
+| vref_untrimmed | no limit | 0.67 to 0.727 | 0.6736 to 0.7308 | 0.6679 to 0.7247 | V | mambra_core extracted, rest schematic | measured on the schematic (stretch) |
+| span | at least 77.5 | 84.82 | 84.8 | 84.86 | mV | mambra_core extracted, rest schematic | met on the schematic |
 | step_min | at least 1.25 | 2.728 | 2.728 | 2.729 | mV | mambra_core extracted, rest schematic | met on the schematic |
 | step_max | at most 3.75 | 2.743 | 2.743 | 2.744 | mV | mambra_core extracted, rest schematic | met on the schematic |
-| tc | at most 35 | 4.239 | 5.523 | 4.833 | ppm/C | mambra_core extracted, rest schematic | met on the schematic |
+| tc | at most 35 | 4.239 | 5.514 | 4.833 | ppm/C | mambra_core extracted, rest schematic | met on the schematic |
 | tc_stretch | at most 15 | 4.239 | - | - | ppm/C | mambra_core extracted, rest schematic | met on the schematic (stretch) |
-| model_err | at most 1.5 | 0.153 | - | - | mV | mambra_core extracted, rest schematic | met on the schematic |
+| model_err | at most 1.5 | 0.152 | - | - | mV | mambra_core extracted, rest schematic | met on the schematic |
 | vreg_peak_slow | at most 1.5 | 1.262 | 1.306 | 1.231 | V | mambra_core extracted, rest schematic | met on the schematic |
 | vref_slow | at least 0.68, at most 0.72 | 0.6993 | 0.7018 | 0.6958 | V | mambra_core extracted, rest schematic | met on the schematic |
-| vreg_excess | at most 100 | 6.01 | 5.221 | 6.514 | mV | mambra_core extracted, rest schematic | met on the schematic |
-| vreg_excess_slow | at most 100 | 5.188 | 4.804 | 5.407 | mV | mambra_core extracted, rest schematic | met on the schematic |
-| psrr_band | at least 50 | 61.4 to 62.6 | 59.77 to 60.2 | 60.09 to 64.46 | dB | mambra_core extracted, rest schematic | met on the schematic |
-| bias_release | at least 1.9 | 2.444 | 2.53 | 2.379 | V | mambra_core extracted, rest schematic | met on the schematic |
-| brownout_hold | at most 0.1 | 1.59e-10 | -2.102e-10 | 4.246e-07 | V | mambra_core extracted, rest schematic | met on the schematic |
+| vreg_excess | at most 100 | 8.057 | 7.342 | 8.813 | mV | mambra_core extracted, rest schematic | met on the schematic |
+| vreg_excess_slow | at most 100 | 7.325 | 6.892 | 7.634 | mV | mambra_core extracted, rest schematic | met on the schematic |
+| psrr_band | at least 50 | 61.11 to 61.94 | 59.5 to 60.07 | 60.12 to 64.11 | dB | mambra_core extracted, rest schematic | met on the schematic |
+| bias_release | at least 1.9 | 2.432 | 2.515 | 2.371 | V | mambra_core extracted, rest schematic | met on the schematic |
+| brownout_hold | at most 0.1 | 1.567e-10 | -5.85e-10 | 4.246e-07 | V | mambra_core extracted, rest schematic | met on the schematic |
 | brownout_vldo | at most 10 | 0.6841 | 0.4256 | 1.309 | mV | mambra_core extracted, rest schematic | met on the schematic |
 | vreg_peak_brownout | at most 1.5 | 1.262 | 1.306 | 1.231 | V | mambra_core extracted, rest schematic | met on the schematic |
 | vref_brownout | at least 0.68, at most 0.72 | 0.6993 | 0.7018 | 0.6958 | V | mambra_core extracted, rest schematic | met on the schematic |
 | t_break | at least 30, at most 50 | 37.39 | 40.89 | 35.98 | C | mambra_core extracted, rest schematic | met on the schematic |
-| tc_samples | at most 35 | 3.248 to 34.88 | 3.716 to 36.52 | 3.431 to 35.02 | ppm/C | mambra_core extracted, rest schematic | missed on the schematic |
-| vref_untrimmed_range | at least 0.67, at most 0.73 | 0.6784 to 0.7225 | 0.682 to 0.7263 | 0.6762 to 0.7202 | V | mambra_core extracted, rest schematic | met on the schematic |
+| tc_samples | at most 35 | 3.729 to 27.22 | 3.647 to 26.45 | 3.413 to 30.34 | ppm/C | mambra_core extracted, rest schematic | met on the schematic |
+| vref_untrimmed_range | at least 0.67, at most 0.73 | 0.67 to 0.727 | 0.6736 to 0.7308 | 0.6679 to 0.7247 | V | mambra_core extracted, rest schematic | missed on the schematic |
 | vref_open | at least 0.68, at most 0.72 | 0.6993 | 0.7018 | 0.6958 | V | mambra_core extracted, rest schematic | met on the schematic |
-| startup_leak | at most 1 | 8.879e-05 | 0.008525 | 0.1163 | nA | mambra_core extracted, rest schematic | met on the schematic |
+| startup_leak | at most 1 | 8.856e-05 | 2.756e-05 | 0.1163 | nA | mambra_core extracted, rest schematic | met on the schematic |
 | iota_sens | at most 0.3 | 0.000249 | 0.00014 | 0.00057 | mV/uA | configured | met |
 | slope_open | at least 2, at most 2 | 2 | 2 | 2 |  | mambra_core extracted, rest schematic | met on the schematic |
 | model_t_break | at least 30, at most 50 | 39.27 | 41.07 | 38.67 | C | mambra_core extracted, rest schematic | met on the schematic |
 | rppd_noise | at least 0.95, at most 1.05 | - | - | - |  | - | not measured |
 | op_bias | at least 0.5 | 1.027 | 1.066 | 1.01 | V | mambra_core extracted, rest schematic | met on the schematic |
-| op_iota | at least 0.3 | 0.3784 | 0.4012 | 0.3811 | V | mambra_core extracted, rest schematic | met on the schematic |
+| op_iota | at least 0.3 | 0.3784 | 0.4011 | 0.3811 | V | mambra_core extracted, rest schematic | met on the schematic |
 | op_vreg | at least 1.1, at most 1.4 | 1.262 | 1.306 | 1.23 | V | mambra_core extracted, rest schematic | met on the schematic |
-| op_vref | at least 0.68, at most 0.72 | 0.6993 | 0.7017 | 0.6958 | V | mambra_core extracted, rest schematic | met on the schematic |
+| op_vref | at least 0.68, at most 0.72 | 0.6993 | 0.7018 | 0.6958 | V | mambra_core extracted, rest schematic | met on the schematic |
 | slope_vref27 | at most 0.3 | < 0.07 | < 0.07 | < 0.07 | mV | mambra_core extracted, rest schematic | met on the schematic |
-| tc_both_samples | at most 30 | 2.549 to 26.47 | 1.564 to 29.62 | 1.706 to 27.33 | ppm/C | mambra_core extracted, rest schematic | met on the schematic |
-| tc_both_stretch | at most 20 | 2.549 to 26.47 | 1.564 to 29.62 | 1.706 to 27.33 | ppm/C | mambra_core extracted, rest schematic | missed on the schematic (stretch) |
-| tc_drop | at least 0 | 0 to 12.31 | -0.7786 to 15.58 | -0.1193 to 16.04 | ppm/C | mambra_core extracted, rest schematic | missed on the schematic |
+| tc_both_samples | at most 30 | 2.688 to 19.49 | 1.934 to 20.42 | 1.614 to 21.78 | ppm/C | mambra_core extracted, rest schematic | met on the schematic |
+| tc_both_stretch | at most 20 | 2.688 to 19.49 | 1.934 to 20.42 | 1.614 to 21.78 | ppm/C | mambra_core extracted, rest schematic | missed on the schematic (stretch) |
+| tc_drop | at least 0 | 0 to 16.43 | 0 to 14.39 | 0 to 14.33 | ppm/C | mambra_core extracted, rest schematic | met on the schematic |
+| detector_levels | at least 0.2 | 0.48 | 0.48 | 0.48 | V | mambra_core extracted, rest schematic | met on the schematic |
+| detector_release | at most 0.6 | 0.4443 to 0.4725 | 0.4457 to 0.4902 | 0.4442 to 0.4569 |  | mambra_core extracted, rest schematic | met on the schematic |
+| detector_rehold_lead | at least 0 | 87.96 to 148.1 | 91.72 to 151.9 | 80.88 to 140.7 | mV | mambra_core extracted, rest schematic | met on the schematic |
+| sink_off | at most 0.3 | 0.06504 to 0.1268 | 0.06369 to 0.1271 | 0.06663 to 0.1261 | V | mambra_core extracted, rest schematic | met on the schematic |
 | slope_construction | at most 0.05 | < 0.07 | < 0.07 | < 0.07 | mV | mambra_core extracted, rest schematic | met on the schematic |
 | slope_construction_samples | at most 0.05 | < 0.07 | < 0.07 | < 0.07 | mV | mambra_core extracted, rest schematic | met on the schematic |
-| restart_brownout | at most 50 | 0.522 | < 0.07 | 1.223 | mV | mambra_core extracted, rest schematic | met on the schematic |
-| restart_2v2 | at most 50 | 0.387 | < 0.07 | 1.172 | mV | mambra_core extracted, rest schematic | met on the schematic |
-| restart_2v4 | at most 50 | 0.375 | 0.123 | 4.187 | mV | mambra_core extracted, rest schematic | met on the schematic |
-| restart_2us | at most 50 | < 0.07 | < 0.07 | 1.035 | mV | mambra_core extracted, rest schematic | met on the schematic |
-| hold_2us | at most 0.1 | -4.267e-06 | -1.607e-06 | -1.372e-05 | V | mambra_core extracted, rest schematic | met on the schematic |
-| overshoot_slow | at most 50 | 0.571 | < 0.07 | 1.215 | mV | mambra_core extracted, rest schematic | met on the schematic |
+| restart_brownout | at most 50 | 0.543 | < 0.07 | 1.348 | mV | mambra_core extracted, rest schematic | met on the schematic |
+| restart_2v2 | at most 50 | 0.404 | < 0.07 | 1.31 | mV | mambra_core extracted, rest schematic | met on the schematic |
+| restart_2v4 | at most 50 | 0.386 | 0.129 | 4.203 | mV | mambra_core extracted, rest schematic | met on the schematic |
+| restart_2us | at most 50 | < 0.07 | < 0.07 | 0.891 | mV | mambra_core extracted, rest schematic | met on the schematic |
+| hold_2us | at most 0.1 | -0.03301 | -1.586e-06 | -0.02786 | V | mambra_core extracted, rest schematic | met on the schematic |
+| overshoot_slow | at most 50 | 0.592 | < 0.07 | 1.339 | mV | mambra_core extracted, rest schematic | met on the schematic |
 | no_rehold | at least 2.5 | 2.6 | 2.6 | 2.6 | V | mambra_core extracted, rest schematic | met on the schematic |
-| settle_70 | at most 70 | 54.03 | 66.01 | 44.38 | us | mambra_core extracted, rest schematic | met on the schematic |
-| settle_1us | at most 101 | 48.21 | 58.46 | 39.28 | us | mambra_core extracted, rest schematic | met on the schematic |
-| settle_slow | at most 300 | 194.3 | 243.2 | 170.2 | us | mambra_core extracted, rest schematic | met on the schematic |
-| idd_budget | at most 60 | 55.71 | - | - | uA | mambra_core extracted, rest schematic | met on the schematic |
+| settle_70 | at most 70 | 53.18 | 64.78 | 43.79 | us | mambra_core extracted, rest schematic | met on the schematic |
+| settle_1us | at most 101 | 47.02 | 57.13 | 39.28 | us | mambra_core extracted, rest schematic | met on the schematic |
+| settle_slow | at most 300 | 193.7 | 242.1 | 169.9 | us | mambra_core extracted, rest schematic | met on the schematic |
+| idd_budget | at most 60 | 56.76 | - | - | uA | mambra_core extracted, rest schematic | met on the schematic |
+| hold_zero | at most 0.1 | 1.632e-05 to 1.897e-05 | 1.137e-05 to 1.506e-05 | 2.376e-05 to 2.589e-05 | V | mambra_core extracted, rest schematic | met on the schematic |
 <!-- end of results table -->
 
 signoff labels a figure "schematic" while any cell in its run is one, so its
 status column says "on the schematic" for every row. In these runs the core
 is the extracted netlist, and the bias and the pre-regulator are schematics.
-The table comes from the clean-clone run of `.ci/run` on the revision with
-the supply-dip detector, the tail bias and the slope bank. In that run the
-noise bench ran past signoff's 30-minute limit, so rppd_noise reads "not
-measured". The row now has a bench of its own (benches/rppd_noise.sp), and
-`signoff sim signoff/mambra.toml rppd_noise` gives 1.002, 1.002 and 1.001 at
-tt, ss_cold and ff_hot. Three rows on the mismatch samples
-are open in `signoff/pending`: after the 27 C trim the worst sample reaches
-34.9, 36.5 and 35.0 ppm/C at tt, ss_cold and ff_hot (tc_samples), while
-after the hot trim every sample meets 30 ppm/C (tc_both_samples), and two
-samples end slightly worse after the hot trim (tc_drop). The untrimmed
-spread and these tails move from run to run with the order of the kit's
-mismatch draws (design failures, section 2.13).
+The table comes from the clean-clone run of `.ci/run` on this revision, with
+the bias-ready detector that holds at the cold end and the pre-regulator's
+overvoltage sink. One row on the mismatch samples is open in
+`signoff/pending`: the untrimmed spread, mean plus and minus 3 sigma of VREF
+at code 16, reads 0.6679 to 0.7308 V against 0.670 to 0.730 V
+(vref_untrimmed_range). It moves from run to run with the order of the kit's
+mismatch draws, and the previous draws gave 0.6762 to 0.7263 V (design
+failures, section 2.13). After the 27 C trim every sample meets 35 ppm/C
+(tc_samples, 30.3 ppm/C at worst), after both trims 30 ppm/C (21.8 ppm/C at
+worst), and no sample ends worse after the hot trim (tc_drop).
+
+The crossings of the specified ranges are judged by
+signoff/mambra_crossings.toml on the nominal circuit. In the same run every
+one of its rows is met at its five corners: VREF within 0.6958 to 0.7023 V,
+VREG within 1.230 to 1.312 V, VREG's peak at most 1.371 V (ff, -40 C, 3.6 V
+with wcs passives) and after a 2 us dip at most 1.312 V, and bias_ok
+released from 60 us to the end.
+
 The design notes give the core ratios and the runs that set them, the design
 review keeps the review findings with the figures that cover them, and the
 failure notes keep each design failure with its cause and fix.
