@@ -112,7 +112,7 @@ the project's own, added by the design reviews.
 | iota_sens | at most 0.3 | 0.000249 | 0.00014 | 0.00057 | mV/uA | configured | met |
 | slope_open | at least 2, at most 2 | 2 | 2 | 2 |  | mambra_core extracted, rest schematic | met on the schematic |
 | model_t_break | at least 30, at most 50 | 39.27 | 41.07 | 38.67 | C | mambra_core extracted, rest schematic | met on the schematic |
-| rppd_noise | at least 0.95, at most 1.05 | - | - | - |  | - | not measured |
+| rppd_noise | at least 0.95, at most 1.05 | 1.002 | 1.002 | 1.001 |  | configured | met |
 | op_bias | at least 0.5 | 1.027 | 1.066 | 1.01 | V | mambra_core extracted, rest schematic | met on the schematic |
 | op_iota | at least 0.3 | 0.3784 | 0.4011 | 0.3811 | V | mambra_core extracted, rest schematic | met on the schematic |
 | op_vreg | at least 1.1, at most 1.4 | 1.262 | 1.306 | 1.23 | V | mambra_core extracted, rest schematic | met on the schematic |
