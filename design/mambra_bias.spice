@@ -66,8 +66,8 @@ XMI3   iota     vbpc     pi       vdd      sg13_hv_pmos  w=4u    l=4u    ng=1 as
 * XMH2 shorts XRH in hold, so the release needs 25% more current than the re-hold.
 XMD1   pd       vbp      vdd      vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMD2   sense    vbpc     pd       vdd      sg13_hv_pmos  w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XRD    sense    sx       vss               rppd          w=0.5u  l=4680u b=0  $ 2.43 MOhm, sense passes vc at 16 to 45% of the running current
-XRH    sx       vss      vss               rppd          w=0.5u  l=1170u b=0  $ 608 kOhm, hysteresis
+XRD    sense    sx       vss               rppd          w=0.5u  l=4680u b=0  $ 2.41 MOhm, sense passes vc at 16 to 45% of the running current
+XRH    sx       vss      vss               rppd          w=0.5u  l=1170u b=0  $ 601 kOhm, hysteresis
 XMH2   sx       hold     vss      vss      sg13_hv_nmos  w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 * comparator reference, a second VBE + IR branch

@@ -76,7 +76,7 @@ XMP   vreg     pgate    vdd   vdd   sg13_hv_pmos w=8u   l=4u   ng=1 as=2.72p  ad
 * feedback divider
 XRD1  vreg     fb       vss         rppd         w=0.5u l=240u b=0                                          $ 5 x 123.5k, 2.0 uA
 XRD2A fb       ntap     vss         rppd         w=0.5u l=20u  b=0                                          $ 10.4k, tap at 0.783 VREG
-XRD2B ntap     nd2      vss         rppd         w=0.5u l=220u b=0                                          $ 114k
+XRD2B ntap     nd2      vss         rppd         w=0.5u l=220u b=0                                          $ 113k
 XRD3  nd2      nd3      vss         rppd         w=0.5u l=240u b=0
 XRD4  nd3      nd4      vss         rppd         w=0.5u l=240u b=0
 XRD5  nd4      vss      vss         rppd         w=0.5u l=240u b=0

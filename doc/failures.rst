@@ -861,7 +861,7 @@ Fix
   Part            Function
   ==============  ============================================================
   XMD1, XMD2      copy of the multiplier current into sense
-  XRD, XRH        2.43 MOhm and 608 kOhm to ground; XMH2 shorts XRH in hold,
+  XRD, XRH        2.41 MOhm and 601 kOhm to ground; XMH2 shorts XRH in hold,
                   so the release needs more current than the re-hold
   XMT2, XME1-4    PMOS-input comparator, sense against vc, tail from vbp;
                   output above
@@ -1161,7 +1161,7 @@ Fix
   ==============  ============================================================
   Part            Function
   ==============  ============================================================
-  XRD2A, XRD2B    XRD2 split into 10.4 kOhm and 114 kOhm, so ntap sits at
+  XRD2A, XRD2B    XRD2 split into 10.4 kOhm and 113 kOhm, so ntap sits at
                   0.783 VREG and fb stays at 0.8 VREG
   XMOT            comparator tail, 1 uA from vbp
   XMO1, XMO2      PMOS pair, ntap against vrf, 8/2 um (1.6 mV offset, sigma)

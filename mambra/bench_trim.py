@@ -164,7 +164,7 @@ def spice_number(text):
 def detector_sweeps(setup, code, state):
     """Detector node levels over -40 to 125 C at each supply of DETECTOR_VDD, seeded from the trim state.
 
-    Returns the smallest level margin with its node, supply and temperature,
+    Returns the smallest level margin with its supply and temperature,
     the largest release fraction, the smallest lead of vt over vc at 2.7 V, and
     the highest gate level of the pre-regulator's overvoltage sink.
     """
@@ -186,12 +186,12 @@ def detector_sweeps(setup, code, state):
             if levels["vref"] < RUNNING_VREF:
                 raise bench.BenchError(f"core not running in the detector sweep at {vdd:g} V and {temp:g} C")
             try:
-                margin, node = detector.level_margin(levels)
+                margin, _ = detector.level_margin(levels)
                 fraction = detector.release_fraction(levels)
             except detector.ReadingError as error:
                 raise bench.BenchError(f"detector at {vdd:g} V and {temp:g} C: {error}") from None
             if worst_margin is None or margin < worst_margin[0]:
-                worst_margin = (margin, node, vdd, temp)
+                worst_margin = (margin, vdd, temp)
             worst_fraction = max(worst_fraction, fraction)
             sink_gate = levels["sink_gate"] if sink_gate is None else max(sink_gate, levels["sink_gate"])
             if vdd == min(DETECTOR_VDD):
@@ -364,7 +364,7 @@ def main():
     figures["t_break_c"] = t_break if t_break is not None else 999.0
     figures.update(slope_figures(setup, code, state, vref_trim, temps, vref, nout, ntap))
 
-    (margin, _, margin_vdd, margin_temp), fraction, vt_lead, sink_gate = detector_sweeps(setup, code, state)
+    (margin, margin_vdd, margin_temp), fraction, vt_lead, sink_gate = detector_sweeps(setup, code, state)
     figures.update({
         "detector_margin_v": margin,
         "detector_margin_vdd_v": margin_vdd,
