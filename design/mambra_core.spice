@@ -165,7 +165,8 @@ XMon4    nout   bitn4  ndac4  vreg  sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.
 XMoff4   vss    bit4   ndac4  vreg  sg13_lv_pmos w=1u      l=0.5u   ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pin buffers
-* The pins can sit above vreg, so they reach gates only.
+* The pins can sit above vreg, so the buffers take them on gates only. A pin's only
+* other device is its open-pin pull below, whose current it carries when held against it.
 XMbp0    bitn0  trim0  vreg   vreg  sg13_lv_pmos w=0.5u    l=1u     ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbn0    bitn0  trim0  vss    vss   sg13_lv_nmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcp0    bit0   bitn0  vreg   vreg  sg13_lv_pmos w=0.5u    l=0.5u   ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -73,8 +73,15 @@ supply range reaches 3.6 V, above the second figure; every bench runs to
 3.6 V, but no stress or lifetime check was made. The trim and slope pins
 must stay within 0 to 1.5 V.
 
-The trim and slope pins reach gates only. An open trim pin is pulled to the
-level of code 16 (trim4 high, the others low), and an open slope pin to the
+Each trim and slope pin drives the gates of its buffer and carries one
+open-pin pull device of mambra_core: trim0 to trim3, slope0 and slope2 are
+the drains of 0.5/40 um NMOS pull-downs whose gate is VREG (XMpd0 to XMpd3,
+XMpds0, XMpds2), and trim4 and slope1 are the sources of 0.5/40 um NMOS
+followers from VREG (XMpu4, XMpus1). A pin held against its open-pin level
+therefore carries that device's current: a pulled-down pin held high passes
+its pull-down's current to vss, and trim4 or slope1 held low draws its
+follower's current out of VREG. An open trim pin is pulled to the level of
+code 16 (trim4 high, the others low), and an open slope pin to the
 level of slope code 2 (slope1 high, the others low). A pin may be driven
 before vdd is up: the startup bench drives trim4 and slope1 at 1 us of a
 10 us supply ramp. The pins' absolute maximum and sequencing limits remain
@@ -89,36 +96,43 @@ passives and npn worst case; ff_hot: ff, 3.6 V, 125 C, best case) and, where
 stated, over 30 mismatch samples at each corner. The runs are the fresh-clone
 run of ``signoff run signoff/mambra.toml`` (sign-off), the model bench, the
 noise bench at tt, and ``make trim-yield``. Every figure comes from the whole
-circuit with the extracted core, except those of the model bench's model
-error and of ``make trim-yield``, which are model figures.
+circuit with the extracted core and the schematics of the bias block and the
+pre-regulator, except those of the model bench's model error and of ``make
+trim-yield``, which are model figures.
 
-===============================  ==========================  ========  ========  ========  ======  =======================
-Parameter                        Condition                   Min       Typ       Max       Unit    Run
-===============================  ==========================  ========  ========  ========  ======  =======================
-VREF, untrimmed                  code 16, corners            0.6958    0.6993    0.7018    V       sign-off, startup
-VREF, untrimmed, 3 sigma         code 16, 27 C, samples      0.6679              0.7308    V       sign-off, trim
-VREF, trimmed                    27 C, 3.3 V, samples        0.6985    0.7000    0.7018    V       sign-off, trim
-Trim step                        27 C, 3.3 V                 2.72      2.73      2.74      mV      sign-off, dac
-Trim span                        codes 0 to 31               84.7                84.9      mV      sign-off, dac
-TC, box, after trim              -40 to 125 C, nominal       4.2                 5.5       ppm/C   sign-off, trim
-TC, box, after trim              samples                     3.4                 30.3      ppm/C   sign-off, trim
-TC, box, after both trims        samples                     1.6                 21.8      ppm/C   sign-off, trim
-TC above 35 ppm/C                20,000 model parts          0.4                 1.4       %       make trim-yield
-PWL breakpoint                   nominal                     36.0      37.4      40.9      C       sign-off, trim
-Line regulation                  2.7 to 3.6 V                                    0.07      mV      sign-off, rail (bound)
-PSRR                             1 kHz                       115.2     121.9               dB      sign-off, psrr
-PSRR                             100 kHz                     60.0      61.6                dB      sign-off, psrr
-PSRR, worst                      100 kHz to 10 MHz           59.5      61.1                dB      sign-off, psrr
-Supply current                   tt                                    56.8                uA      sign-off, startup
-Supply current                   ff_hot                                          77.4      uA      sign-off, startup
-Settling to 1%                   10 us supply ramp           43.8      53.2      64.8      us      sign-off, startup
-VREG                             2.7 to 3.6 V, -40 to 125 C  1.204     1.262     1.323     V       sign-off, rail
-Bias release                     supply ramp of 200 us       2.37      2.43      2.52      V       sign-off, startup_slow
-Output noise                     0.1 to 10 Hz, tt                      31.5                uV rms  noise
-Output noise                     10 Hz to 100 kHz, tt                  73.7                uV rms  noise
-Noise density                    1 kHz, tt                             574                 nV/rtHz noise
-Model error                      -40 to 125 C, 3.3 V                   0.15                mV      sign-off, model
-===============================  ==========================  ========  ========  ========  ======  =======================
+===============================  ============================================  ========  ========  ========  ======  =======================
+Parameter                        Condition                                     Min       Typ       Max       Unit    Run
+===============================  ============================================  ========  ========  ========  ======  =======================
+VREF, untrimmed                  code 16, corners                              0.6958    0.6993    0.7018    V       sign-off, startup
+VREF, untrimmed, 3 sigma         code 16, 27 C, samples                        0.6679              0.7308    V       sign-off, trim
+VREF, trimmed                    27 C, 3.3 V, samples                          0.6985    0.7000    0.7018    V       sign-off, trim
+Trim step                        27 C, 3.3 V                                   2.72      2.73      2.74      mV      sign-off, dac
+Trim span                        codes 0 to 31                                 84.7                84.9      mV      sign-off, dac
+TC, box, after trim              -40 to 125 C, nominal                         4.2                 5.5       ppm/C   sign-off, trim
+TC, box, after trim              samples                                       3.4                 30.3      ppm/C   sign-off, trim
+TC, box, after both trims        samples                                       1.6                 21.8      ppm/C   sign-off, trim
+TC above 35 ppm/C                20,000 model parts                            0.4                 1.4       %       make trim-yield
+PWL breakpoint                   nominal                                       36.0      37.4      40.9      C       sign-off, trim
+Line regulation                  2.7 to 3.6 V                                                      0.07      mV      sign-off, rail (bound)
+PSRR                             1 kHz                                         115.2     121.9               dB      sign-off, psrr
+PSRR                             100 kHz                                       60.0      61.6                dB      sign-off, psrr
+PSRR, worst                      100 kHz to 10 MHz, schematic pre-regulator    59.5      61.1                dB      sign-off, psrr
+Supply current                   tt                                                      56.8                uA      sign-off, startup
+Supply current                   ff_hot                                                            77.4      uA      sign-off, startup
+Settling to 1%                   10 us supply ramp                             43.8      53.2      64.8      us      sign-off, startup
+VREG                             2.7 to 3.6 V, -40 to 125 C                    1.204     1.262     1.323     V       sign-off, rail
+Bias release                     supply ramp of 200 us                         2.37      2.43      2.52      V       sign-off, startup_slow
+Output noise                     0.1 to 10 Hz, tt                                        31.5                uV rms  noise
+Output noise                     10 Hz to 100 kHz, tt                                    73.7                uV rms  noise
+Noise density                    1 kHz, tt                                               574                 nV/rtHz noise
+Model error                      -40 to 125 C, 3.3 V                                     0.15                mV      sign-off, model
+===============================  ============================================  ========  ========  ========  ======  =======================
+
+The drawn pre-regulator, which is what ships, rejects the supply less than
+the PSRR rows say between about 100 kHz and 1 MHz, because its wiring couples
+the supply into its loop near the loop's crossover (layout notes, section 5);
+the whole-circuit benches do not simulate it yet (pending list,
+ldo_in_whole_circuit).
 
 The noise figures come from ``signoff sim signoff/mambra.toml noise`` on the
 previous revision, whose pre-regulator had no overvoltage sink. The noise
@@ -161,23 +175,28 @@ On slow dips to 1.8, 2.2 and 2.4 V and on a 2 us dip to 1.8 V the restart
 peak of VREG stays within 4.2 mV of its final value at every corner
 (sign-off, brownout, dip_2v2, dip_2v4 and dip_2us).
 
-While hold is asserted the pass device is off and VREG is pulled to ground,
-so VREF falls with it. On a slow dip VREF is near 0 V (below 0.1 mV) by the
-end of the hold. On a 2 us dip it falls to about 0.56 to 0.58 V before the
-supply returns, because the 10 pF output filter holds it. After each dip the
-restart is a soft start, and VREF is back within 1% of its value before the
-dip some 28 to 54 us after bias_ok releases. The figures are given in the
+While hold is asserted the pass device is off and VREG is pulled to ground, so
+VREF falls with it. On a slow dip VREF is near 0 V (below 0.1 mV) by the end
+of the hold. On a 2 us dip the 10 pF output filter holds it at about 0.56 to
+0.58 V as the supply returns, and VREF keeps falling after that until the
+pre-regulator, restarted when bias_ok releases, has brought VREG back; its
+lowest point comes some microseconds after the supply is back. After each dip
+the restart is a soft start, and VREF is back within 1% of its value before
+the dip some 28 to 54 us after bias_ok releases. The figures are given in the
 next table (``signoff sim signoff/mambra.toml brownout dip_2us``, this
-revision). The slow dip falls from the corner supply to 1.8 V over 100 us,
-and the supply given is where VREF leaves its 1% band on the way down, which
-is set by re-hold.
+revision). The slow dip falls from the corner supply to 1.8 V over 100 us, and
+the supply given is where VREF leaves its 1% band on the way down, which is
+set by re-hold. The 2 us dip goes from the corner supply down to 1.8 V in
+0.5 us, stays at 1.8 V for 1 us and returns in 0.5 us; its VREF row is the lowest
+VREF over the last 0.5 us of the low part and the return, which is VREF as the
+supply comes back, not the lowest VREF after the dip.
 
 =======================================  =====  =======  ======  ====
 Figure                                   tt     ss_cold  ff_hot  Unit
 =======================================  =====  =======  ======  ====
 lowest supply with VREF within 1%, fall  2.314  2.398    2.255   V
 VREF at the end of the hold, slow dip    0.03   0.02     0.02    mV
-VREF lowest, 2 us dip                    0.576  0.581    0.558   V
+VREF as the supply returns, 2 us dip     0.576  0.581    0.558   V
 VREF back within 1%, slow dip            45.3   54.0     38.2    us
 VREF back within 1%, 2 us dip            35.6   44.5     28.1    us
 =======================================  =====  =======  ======  ====
@@ -253,9 +272,11 @@ An open trim pin reads the level of code 16, which gives VREF within the
 untrimmed spread. A trimmed part needs its code held on the pins. Open slope
 pins give slope code 2, the PWL correction of the untrimmed design.
 
-Supply ripple is rejected by at least 59.8 dB from 100 kHz to 10 MHz, where
-switching regulators put their ripple. The rejection near 100 to 300 kHz is
-set by the pre-regulator's loop. The OTA tails follow the core's own
+With the pre-regulator's schematic, supply ripple from 100 kHz to 10 MHz,
+where switching regulators put their ripple, is rejected by at least
+59.5 dB. The drawn pre-regulator rejects less between about 100 kHz and
+1 MHz (section 4), and no figure of the drawn macro is given for that band
+yet. The rejection near 100 to 300 kHz is set by the pre-regulator's loop. The OTA tails follow the core's own
 currents, so ripple on the bias current no longer reaches VREF (design
 review, M1).
 
